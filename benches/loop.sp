@@ -1,0 +1,81 @@
+* DABIF modulator loop at -6 dBFS
+.include ../circuit/dabif_modulator.sp
+
+* Clock and tone, coherent over the 256 measured cycles
+.param fs=8e6 period={1/fs} tone={33*fs/256}
+.param start={32/fs} stop={289/fs}
+.csparam start={start}
+.csparam stop={stop}
+.csparam half={vdd/2}
+
+* Trim codes found by the notch bench at 27 C for each corner's process and supply
+.param code={vdd < 1.1 ? 8 : (vdd > 1.3 ? 8 : 8)}
+.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Clock through 100 Ohm with 100 ps edges
+vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+rclk clk_source clk 100
+
+* Enable through 1 kOhm, raised with the supply already up
+ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
+ren en_source en 1k
+
+* IF input at -6 dBFS: VDD/4 differential peak, 1 kOhm source on each leg
+vinp inp_source 0 sin({vdd/2} {vdd/8} {tone})
+vinn inn_source 0 sin({vdd/2} {-vdd/8} {tone})
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* Static trim code through 1 kOhm
+vtrim0 trim0_source 0 {bit0*vdd}
+vtrim1 trim1_source 0 {bit1*vdd}
+vtrim2 trim2_source 0 {bit2*vdd}
+vtrim3 trim3_source 0 {bit3*vdd}
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
+
+xdut vdd 0 clk en inp inn trim0 trim1 trim2 trim3 bit valid dabif_modulator
+
+* Output load, one kit gate input and some wire
+cbit bit 0 10f
+cvalid valid 0 10f
+
+.save v(clk) v(bit) v(valid) v(xdut.sum1p) v(xdut.sum1n) v(xdut.xresonator.sum2p) v(xdut.xresonator.sum2n)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+
+* Trapezoidal steps at the default tolerance, so the run fits its time budget.
+* The virtual-ground error is read against a 50 mV limit, far above the
+* few millivolts of trapezoidal ringing.
+.option method=trap reltol=1e-3
+.tran 1n {stop} 0 20n
+.control
+run
+
+* Virtual-ground error of either OTA, the stability figure
+let vg1 = abs(v(xdut.sum1p) - v(xdut.sum1n))
+let vg2 = abs(v(xdut.xresonator.sum2p) - v(xdut.xresonator.sum2n))
+meas tran vg1_peak max vg1 from=$&start to=$&stop
+meas tran vg2_peak max vg2 from=$&start to=$&stop
+let vg_error_mv = max(vg1_peak, vg2_peak) * 1000
+print vg_error_mv
+
+* Integrator swings
+let swing1 = abs(v(xdut.x1p) - v(xdut.x1n))
+let swing2 = abs(v(xdut.x2p) - v(xdut.x2n))
+meas tran int1_peak_v max swing1 from=$&start to=$&stop
+meas tran int2_peak_v max swing2 from=$&start to=$&stop
+
+* Data valid must be up before the measured window
+meas tran valid_at when v(valid)=$&half rise=1
+
+* Write the clock and bitstream for the spectrum
+linearize v(clk) v(bit)
+wrdata loop_bits.txt v(clk) v(bit)
+.endc
+.end

@@ -1,0 +1,47 @@
+#!/usr/bin/env tclsh
+# DABIF loop bitstream spectrum
+
+source [file join [file dirname [info script]] .. tools spectrum.tcl]
+
+set fs 8e6
+set cycles 256
+set settle 32
+set input_dbfs [expr {20.0 * log10(0.5)}]
+
+# Read the clock and bit columns written by the deck
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set path [file join $folder loop_bits.txt]
+if {![file exists $path]} {
+    puts stderr "loop_post: $path is missing"
+    exit 1
+}
+set times {}; set clock {}; set bits {}
+set handle [open $path]
+while {[gets $handle line] >= 0} {
+    if {[string trim $line] eq ""} continue
+    if {[llength $line] != 4} {
+        puts stderr "loop_post: unreadable line in $path: $line"
+        exit 1
+    }
+    lassign $line time clock_level - bit_level
+    lappend times $time
+    lappend clock $clock_level
+    lappend bits $bit_level
+}
+close $handle
+set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : [tcl::mathfunc::max {*}$clock]}]
+
+# Take the 256 cycles after the settling ones
+set stream [spectrum::sample $times $clock $bits [expr {$vdd / 2.0}]]
+puts "loop_post: [llength $stream] clock cycles read"
+if {[llength $stream] < $settle + $cycles} {
+    puts stderr "loop_post: only [llength $stream] cycles, $settle + $cycles needed"
+    exit 1
+}
+set stream [lrange $stream $settle [expr {$settle + $cycles - 1}]]
+
+set result [spectrum::measure $stream $fs 0.95e6 1.05e6]
+puts [format "tone_dbfs = %.3f" [dict get $result tone_dbfs]]
+puts [format "tone_hz = %.0f" [dict get $result tone_hz]]
+puts [format "sndr_db = %.2f" [dict get $result sndr_db]]
+puts [format "tone_error_db = %.3f" [expr {abs([dict get $result tone_dbfs] - $input_dbfs)}]]

@@ -1,0 +1,69 @@
+* DABIF bias generator
+
+.subckt dabif_bias vdd vss en ib_ota1 ib_ota2 vcm ready
+
+* buffer enable
+xen1p en_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ minimum-length inverter
+xen1n en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xen2p en_buf en_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen2n en_buf en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* beta-multiplier core
+xm3 ngate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 5 uA per branch, long L for output resistance
+xm4 pgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm1 ngate ngate vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ weak inversion at 5 uA
+xm2 core_drain ngate core_source vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ K = 4 against M1
+xcut pgate en_buf core_drain vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ minimum L, see below
+xrb core_source vss vss rppd w=1u l=82u b=0 ps=0.18u  $ about 21 kOhm, sets 10 uA out at tt
+
+* hold the core off
+* The series switch xcut opens the M2 path in power-down. M2 is a long NMOS
+* and leaks about 0.3 uA at ff, 85 C with the full supply across it.
+xoffp pgate en_buf vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoffn ngate en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* start up the core
+xkup kick en_n vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ about 0.8 uA pull-up
+xksense kick ngate vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ overpowers the pull-up once ngate is up
+xkoff kick en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkick pgate kick vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ strong kick, minimum L for low leakage
+
+* mirror the outputs
+xo1 ib_ota1 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 2x M4
+xo2 ib_ota2 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 2x M4
+
+* divide the supply
+xdivp div_top en_n vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ on-resistance close to xdivn
+xr1 div_top div_upper vss rppd w=0.5u l=144u b=0 ps=0.18u  $ 4 x 75 kOhm, 4 uA
+xr2 div_upper vcm vss rppd w=0.5u l=144u b=0 ps=0.18u
+xr3 vcm div_lower vss rppd w=0.5u l=144u b=0 ps=0.18u
+xr4 div_lower div_bottom vss rppd w=0.5u l=144u b=0 ps=0.18u
+xdivn div_bottom en_buf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvcmoff vcm en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* time the settling
+* The timer charges from a copy of the bias and is held empty while the kick
+* is active, so ready cannot rise before the loop has let go of start-up.
+xtimer timer pgate vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.6 uA at tt
+xtkick timer kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtoff timer en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xctimer timer vss cap_cmim w=11.5u l=11.5u  $ 0.2 pF, about 0.2 us at tt
+
+* sense the timer with hysteresis
+xsp1 schmitt_p timer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp2 schmitt_out timer schmitt_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp3 schmitt_p schmitt_out vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn1 schmitt_n timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn2 schmitt_out timer schmitt_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn3 schmitt_n schmitt_out vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* gate ready with enable
+xsetp settled schmitt_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsetn settled schmitt_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnandp1 ready_n settled vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandp2 ready_n en_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandn1 ready_n settled nand_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnandn2 nand_mid en_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoutp ready ready_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives a flip-flop reset pin
+xoutn ready ready_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends dabif_bias

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while the blocks were designed or joined, with its cause and the fix that stands in the
+tree now.
+
+## Bias
+
+- **Beta-multiplier resistor a million times too long.** Its length was written as a resistance over the sheet value
+  without the micrometre scale, so the core never reached its design point. The bar is now drawn at 1 um by 82 um
+  (about 21 kOhm).
+- **108 uA in power-down.** The feedback PMOS of the Schmitt trigger had its body on vss, which forward-biased the
+  well. Its body is now on vdd.
+- **ready far too early.** A 2 uA copy of the bias charged about 37 fF during the start-up overshoot, so ready rose
+  after 31 ns with the bias 158% off. The timer now charges 0.2 pF from a 0.6 uA copy.
+- **330 nA off-current at fast_hot.** The long NMOS of the core leaked about 0.28 uA with the full supply across it,
+  because in this kit a long NMOS leaks four to seven times more per micrometre than a minimum-length one. A
+  minimum-length series switch now opens that branch, and the start-up device is minimum length.
+
+## OTA
+
+- **Wide single-finger devices gave no current.** A PMOS wider than 10 um latched the operating point with the
+  outputs at 0.04 V, because the kit's models hold only up to 10 um. Every device is now built from fingers of
+  10 um or less.
+- **Mixed finger widths broke the mirrors.** Fingers of 5 um and 10 um carry different current per micrometre in this
+  model, so mirrors were about 35% off. Every mirror device uses the same 10 um finger, and half currents come from
+  two units in series.
+- **Loaded gain of 36 dB.** The top sources sat at the edge of saturation and the input pair's output conductance took
+  much of the signal current. Input cascodes were added, the top sources lengthened and given about 0.3 V, and the
+  cascode branch current raised, which gives 40.7 dB into 75 kOhm at tt.
+- **Common mode 126 mV off and the CMFB out of range.** The short NMOS mirrors ran at drain voltages far from their
+  reference diode's. The reference diode is now cascoded to the sinks' drain voltage, and the fixed top current copies
+  the tail through a replica input device on vcm.
+- **663 nA in power-down at fast_hot.** Gate tunnelling in the input cascodes, whose gate was held at vdd, and leakage
+  in clamped bias devices were the cause. Series switches now open those branches and the cascode bias falls in
+  power-down.
+
+## Loop and benches
+
+- **Notch bench pushed off its operating point.** With the DAC inputs static, the DAC injected a DC current into the
+  first integrator, and the resonator settled with 0.5 V of differential offset on the second integrator, near the
+  edge of its swing. The DAC inputs now sit at mid-rail in the notch bench, so the drivers hold their outputs near
+  VDD/2 and load the virtual ground as in the running loop.
+- **Gate netlist not usable from Yosys's SPICE writer.** It wrote cell pins in Liberty order, which differs from the
+  kit's subcircuits, left out the supplies and joined two nets with a zero-volt source. ``rtl/spice_netlist.tcl`` now
+  writes the netlist from Yosys's JSON with the kit's port order.
+- **A decoder output tied straight to an input port.** The thermometer bit 7 equals trim bit 3, so the netlist had two
+  ports on one net. Synthesis now buffers such connections (``insbuf``), and the netlist writer refuses two ports on
+  one net.
