@@ -3,9 +3,10 @@
 SIGNOFF_CONFIG := signoff/dabif.toml
 KIT_CELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/synth.tcl rtl/spice_netlist.tcl
+KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
-.PHONY: all loop logic netlist coefficients test test-tools signoff pending clean
+.PHONY: all loop logic netlist coefficients test test-tools blocks signoff pending clean
 
 # Run the modulator at typical and print its tone and SNDR
 all: loop
@@ -14,30 +15,58 @@ loop: logic
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 
 # Synthesize the logic into kit cells
-logic: build/logic/dabif_logic.sp
+logic: build/logic/dabif_logic.sp build/logic/dabif_logic.vvp
 
 build/logic/dabif_logic.sp: $(LOGIC_SOURCES)
 	mkdir -p build/logic
 	cp $(KIT_TYPICAL) build/logic/typ.lib
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl
-	tclsh rtl/spice_netlist.tcl $(KIT_CELLS) $@ build/logic/dabif_sequencer.json build/logic/dabif_trim_decoder.json
+	tclsh rtl/spice_netlist.tcl $(KIT_CELLS) $@ build/logic/dabif_logic.json
+
+# Compile the gate netlist for co-simulation in ngspice.
+# Icarus cannot parse the kit's specify blocks, whose delays are all zero, so a
+# copy without them is made outside the tree for the compile only. The specify
+# blocks also drive the cells' delayed_ inputs, which then take the pins direct.
+build/logic/dabif_logic.vvp: build/logic/dabif_logic.sp
+	scratch=$$(mktemp -d) && \
+	  sed -e '/^[[:space:]]*specify/,/^[[:space:]]*endspecify/d' -e 's/delayed_//g' $(KIT_VERILOG)/sg13g2_stdcell.v > $$scratch/cells.v && \
+	  { echo '`timescale 1ns/10ps'; cat build/logic/dabif_logic.v; } > $$scratch/logic.v && \
+	  iverilog -g2012 -o $@ -s dabif_logic $$scratch/logic.v $$scratch/cells.v $(KIT_VERILOG)/sg13g2_udp.v; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 # Refresh the committed gate netlist from a new synthesis
 netlist: logic
 	cp build/logic/dabif_logic.sp circuit/dabif_logic.sp
 
-# Print the loop coefficients and resistor values
-coefficients:
-	tclsh model/coefficients.tcl
+# Solve the loop coefficients with the summer time constant measured at tt
+coefficients: logic
+	signoff sim $(SIGNOFF_CONFIG) summer --corner tt --out build/coefficients | tee build/coefficients.log
+	tau=$$(sed -n 's/.*tau_ns=\([0-9.e+-]*\).*/\1/p' build/coefficients.log | head -1); \
+	  test -n "$$tau" || { echo "coefficients: the summer bench printed no tau_ns"; exit 1; }; \
+	  tclsh model/coefficients.tcl -tau $$tau -comparator 2.5 -excess 1.0
 
 # What CI runs
-test: logic test-tools signoff pending
+test: logic test-tools blocks signoff
+
+# Run the block benches that no specification row uses, at the corners where
+# their budgets bind
+blocks: logic
+	signoff sim $(SIGNOFF_CONFIG) capbank --corner slow_cold --out build/blocks/capbank
+	signoff sim $(SIGNOFF_CONFIG) summer --corner tt --out build/blocks/summer_tt
+	signoff sim $(SIGNOFF_CONFIG) summer --corner slow_cold --out build/blocks/summer_slow_cold
+	signoff sim $(SIGNOFF_CONFIG) summer --corner fast_hot --out build/blocks/summer_fast_hot
+	signoff sim $(SIGNOFF_CONFIG) comparator --corner slow_cold --out build/blocks/comparator_slow_cold
+	signoff sim $(SIGNOFF_CONFIG) comparator --corner fast_hot --out build/blocks/comparator_fast_hot
+	signoff sim $(SIGNOFF_CONFIG) comparator_offset --corner tt --samples 8 --out build/blocks/comparator_offset
+	signoff sim $(SIGNOFF_CONFIG) bias --corner tt --out build/blocks/bias
 
 test-tools:
 	tclsh tests/spectrum.test
 
+# Print the open items even when sign-off fails
 signoff: logic
-	signoff run $(SIGNOFF_CONFIG)
+	status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,4 +1,5 @@
 * DABIF modulator loop at -6 dBFS
+.include ../circuit/dabif_logic_cosim.sp
 .include ../circuit/dabif_modulator.sp
 
 * Clock and tone, coherent over the 256 measured cycles
@@ -9,36 +10,39 @@
 .csparam half={vdd/2}
 
 * Trim codes found by the notch bench at 27 C for each corner's process and supply
-.param code={vdd < 1.1 ? 8 : (vdd > 1.3 ? 8 : 8)}
+.param code={vdd < 1.1 ? 1 : (vdd > 1.3 ? 15 : 8)}
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 
-* Supply
-vdd vdd 0 {vdd}
+* Supply and inputs ramped from zero, so the operating point is the unpowered one.
+* The supply ramp is cut into 5 ns steps to keep the solver's steps short while
+* the devices turn on.
+vdd vdd 0 pwl(0n {0*vdd} 5n {0.05*vdd} 10n {0.1*vdd} 15n {0.15*vdd} 20n {0.2*vdd} 25n {0.25*vdd} 30n {0.3*vdd} 35n {0.35*vdd} 40n {0.4*vdd} 45n {0.45*vdd} 50n {0.5*vdd} 55n {0.55*vdd} 60n {0.6*vdd} 65n {0.65*vdd} 70n {0.7*vdd} 75n {0.75*vdd} 80n {0.8*vdd} 85n {0.85*vdd} 90n {0.9*vdd} 95n {0.95*vdd} 100n {1*vdd})
 
-* Clock through 100 Ohm with 100 ps edges
-vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+* Clock through 100 Ohm with 200 ps edges
+vclk clk_source 0 pulse(0 {vdd} {period/2} 200p 200p {period/2-200p} {period})
 rclk clk_source clk 100
 
-* Enable through 1 kOhm, raised with the supply already up
-ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
-ren en_source en 1k
+* Enable through the 100 Ohm of a driving gate, raised with the supply already up
+ven en_source 0 pwl(0 0 150n 0 150.1n {vdd})
+ren en_source en 100
 
 * IF input at -6 dBFS: VDD/4 differential peak, 1 kOhm source on each leg
-vinp inp_source 0 sin({vdd/2} {vdd/8} {tone})
-vinn inn_source 0 sin({vdd/2} {-vdd/8} {tone})
+vcm if_cm 0 pwl(0 0 100n {vdd/2})
+vinp inp_source if_cm sin(0 {vdd/8} {tone})
+vinn inn_source if_cm sin(0 {-vdd/8} {tone})
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* Static trim code through 1 kOhm
-vtrim0 trim0_source 0 {bit0*vdd}
-vtrim1 trim1_source 0 {bit1*vdd}
-vtrim2 trim2_source 0 {bit2*vdd}
-vtrim3 trim3_source 0 {bit3*vdd}
-rtrim0 trim0_source trim0 1k
-rtrim1 trim1_source trim1 1k
-rtrim2 trim2_source trim2 1k
-rtrim3 trim3_source trim3 1k
+* Static trim code through 100 Ohm
+vtrim0 trim0_source 0 pwl(0 0 100n {bit0*vdd})
+vtrim1 trim1_source 0 pwl(0 0 100n {bit1*vdd})
+vtrim2 trim2_source 0 pwl(0 0 100n {bit2*vdd})
+vtrim3 trim3_source 0 pwl(0 0 100n {bit3*vdd})
+rtrim0 trim0_source trim0 100
+rtrim1 trim1_source trim1 100
+rtrim2 trim2_source trim2 100
+rtrim3 trim3_source trim3 100
 
 xdut vdd 0 clk en inp inn trim0 trim1 trim2 trim3 bit valid dabif_modulator
 
@@ -49,10 +53,9 @@ cvalid valid 0 10f
 .save v(clk) v(bit) v(valid) v(xdut.sum1p) v(xdut.sum1n) v(xdut.xresonator.sum2p) v(xdut.xresonator.sum2n)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
-* Trapezoidal steps at the default tolerance, so the run fits its time budget.
-* The virtual-ground error is read against a 50 mV limit, far above the
-* few millivolts of trapezoidal ringing.
-.option method=trap reltol=1e-3
+* XSPICE cuts the truncation tolerance to 1 once the logic runs in Icarus, which
+* doubles the steps, so xtrtol keeps the default of 7.
+.option xtrtol=7
 .tran 1n {stop} 0 20n
 .control
 run

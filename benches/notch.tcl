@@ -56,7 +56,7 @@ xsummer x1p x1n x2p x2n tapp tapn sump sumn 0 dabif_summer
 xdac vdd 0 en y yb q qb sum1p sum1n tapp tapn dabif_dac
 
 .control
-ac lin 501 0.5meg 1.5meg
+ac lin 801 0.4meg 2meg
 let magnitude = mag(v(x2p) - v(x2n))
 let slope = deriv(magnitude)
 meas ac notch_hz when slope=0 fall=1

@@ -1,4 +1,5 @@
 * DABIF active power
+.include ../circuit/dabif_logic.sp
 .include ../circuit/dabif_modulator.sp
 
 .param fs=8e6 period={1/fs} tone={33*fs/256}
@@ -8,38 +9,38 @@
 .csparam half={vdd/2}
 .csparam supply={vdd}
 
-vdd vdd 0 {vdd}
+* Supply and inputs ramped from zero, so the operating point is the unpowered one.
+* The supply ramp is cut into 5 ns steps to keep the solver's steps short while
+* the devices turn on.
+vdd vdd 0 pwl(0n {0*vdd} 5n {0.05*vdd} 10n {0.1*vdd} 15n {0.15*vdd} 20n {0.2*vdd} 25n {0.25*vdd} 30n {0.3*vdd} 35n {0.35*vdd} 40n {0.4*vdd} 45n {0.45*vdd} 50n {0.5*vdd} 55n {0.55*vdd} 60n {0.6*vdd} 65n {0.65*vdd} 70n {0.7*vdd} 75n {0.75*vdd} 80n {0.8*vdd} 85n {0.85*vdd} 90n {0.9*vdd} 95n {0.95*vdd} 100n {1*vdd})
 
 * Clock through 100 Ohm with 100 ps edges
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclk clk_source clk 100
 
-* Enable through 1 kOhm
-ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
-ren en_source en 1k
+* Enable through the 100 Ohm of a driving gate
+ven en_source 0 pwl(0 0 150n 0 150.1n {vdd})
+ren en_source en 100
 
 * IF input at -6 dBFS through 1 kOhm on each leg
-vinp inp_source 0 sin({vdd/2} {vdd/8} {tone})
-vinn inn_source 0 sin({vdd/2} {-vdd/8} {tone})
+vcm if_cm 0 pwl(0 0 100n {vdd/2})
+vinp inp_source if_cm sin(0 {vdd/8} {tone})
+vinn inn_source if_cm sin(0 {-vdd/8} {tone})
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* Mid trim code through 1 kOhm
-vtrim_high trim_high 0 {vdd}
-rtrim0 trim_high trim0 1k
-rtrim1 trim_high trim1 1k
-rtrim2 trim_high trim2 1k
-rtrim3 0 trim3 1k
+* Mid trim code through 100 Ohm
+vtrim_high trim_high 0 pwl(0 0 100n {vdd})
+rtrim0 trim_high trim0 100
+rtrim1 trim_high trim1 100
+rtrim2 trim_high trim2 100
+rtrim3 0 trim3 100
 
 xdut vdd 0 clk en inp inn trim0 trim1 trim2 trim3 bit valid dabif_modulator
 cbit bit 0 10f
 cvalid valid 0 10f
 
 .save i(vdd) v(valid)
-* Trapezoidal steps at the default tolerance, so the run fits its time budget.
-* The virtual-ground error is read against a 50 mV limit, far above the
-* few millivolts of trapezoidal ringing.
-.option method=trap reltol=1e-3
 .tran 1n {stop} 0 20n
 .control
 run

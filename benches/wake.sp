@@ -1,75 +1,76 @@
 * DABIF wake-up from enable to data valid
+.include ../circuit/dabif_logic_cosim.sp
 .include ../circuit/dabif_modulator.sp
 
 .param fs=8e6 period={1/fs}
 .csparam half={vdd/2}
 .csparam period={period}
 
-vdd vdd 0 {vdd}
+* Supply and inputs ramped from zero, so the operating point is the unpowered one.
+* The supply ramp is cut into 5 ns steps to keep the solver's steps short while
+* the devices turn on.
+vdd vdd 0 pwl(0n {0*vdd} 5n {0.05*vdd} 10n {0.1*vdd} 15n {0.15*vdd} 20n {0.2*vdd} 25n {0.25*vdd} 30n {0.3*vdd} 35n {0.35*vdd} 40n {0.4*vdd} 45n {0.45*vdd} 50n {0.5*vdd} 55n {0.55*vdd} 60n {0.6*vdd} 65n {0.65*vdd} 70n {0.7*vdd} 75n {0.75*vdd} 80n {0.8*vdd} 85n {0.85*vdd} 90n {0.9*vdd} 95n {0.95*vdd} 100n {1*vdd})
 
 * Clock through 100 Ohm with 100 ps edges, rising at 62.5 ns + n * 125 ns
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclk clk_source clk 100
 
-* Enable for two phases against the clock: just after a rising edge, and just before one
-ven_after en_after_source 0 pwl(0 0 {4.5*period+1n} 0 {4.5*period+1.1n} {vdd})
-ven_before en_before_source 0 pwl(0 0 {5.5*period-2n} 0 {5.5*period-1.9n} {vdd})
-ren_after en_after_source en_after 1k
-ren_before en_before_source en_before 1k
+* Enable twice, once just after a rising clock edge and once just before one.
+* The macro is powered down between the two, so the second wake-up also shows
+* that a re-enable starts from reset.
+ven en_source 0 pwl(0 0 {4.5*period+1n} 0 {4.5*period+1.1n} {vdd} {24.5*period} {vdd}
++ {24.5*period+0.1n} 0 {29.5*period-2n} 0 {29.5*period-1.9n} {vdd})
+ren en_source en 100
 
 * IF input at its common mode through 1 kOhm
-vif if_source 0 {vdd/2}
-rinp_a if_source inp_a 1k
-rinn_a if_source inn_a 1k
-rinp_b if_source inp_b 1k
-rinn_b if_source inn_b 1k
+vif if_source 0 pwl(0 0 100n {vdd/2})
+rinp if_source inp 1k
+rinn if_source inn 1k
 
-* Mid trim code through 1 kOhm
-vtrim_high trim_high 0 {vdd}
-rtrim0 trim_high trim0 1k
-rtrim1 trim_high trim1 1k
-rtrim2 trim_high trim2 1k
-rtrim3 0 trim3 1k
+* Mid trim code through 100 Ohm
+vtrim_high trim_high 0 pwl(0 0 100n {vdd})
+rtrim0 trim_high trim0 100
+rtrim1 trim_high trim1 100
+rtrim2 trim_high trim2 100
+rtrim3 0 trim3 100
 
-xafter vdd 0 clk en_after inp_a inn_a trim0 trim1 trim2 trim3 bit_a valid_a dabif_modulator
-xbefore vdd 0 clk en_before inp_b inn_b trim0 trim1 trim2 trim3 bit_b valid_b dabif_modulator
-cbit_a bit_a 0 10f
-cbit_b bit_b 0 10f
-cvalid_a valid_a 0 10f
-cvalid_b valid_b 0 10f
+xdut vdd 0 clk en inp inn trim0 trim1 trim2 trim3 bit valid dabif_modulator
+cbit bit 0 10f
+cvalid valid 0 10f
 
-.save v(en_after) v(en_before) v(valid_a) v(valid_b) v(xafter.int_rst) v(xafter.x1p) v(xafter.x1n)
-+ @n.xafter.xbias.xo1.nsg13_lv_pmos[ids] @n.xbefore.xbias.xo1.nsg13_lv_pmos[ids]
-* Trapezoidal steps at the default tolerance, so the run fits its time budget
-.option method=trap reltol=1e-3
-.tran 1n 5u 0 20n
+.save v(en) v(valid) v(xdut.int_rst) v(xdut.x1p) v(xdut.x1n) @n.xdut.xbias.xo1.nsg13_lv_pmos[ids]
+.tran 1n {52*period} 0 20n
 .control
 run
 
 * Time each enable to its data valid
-meas tran en_a when v(en_after)=$&half rise=1
-meas tran valid_a_at when v(valid_a)=$&half rise=1
-meas tran en_b when v(en_before)=$&half rise=1
-meas tran valid_b_at when v(valid_b)=$&half rise=1
+meas tran en_a when v(en)=$&half rise=1
+meas tran valid_a_at when v(valid)=$&half rise=1
+meas tran en_b when v(en)=$&half rise=2
+meas tran valid_b_at when v(valid)=$&half rise=2
 let valid_after_us = (valid_a_at - en_a) * 1e6
 let valid_before_us = (valid_b_at - en_b) * 1e6
 let valid_us = 0.5 * (valid_after_us + valid_before_us) + 0.5 * abs(valid_after_us - valid_before_us)
 print valid_after_us valid_before_us valid_us
 
-* Bias error when data valid rises, against the settled current
-meas tran bias_a_final avg @n.xafter.xbias.xo1.nsg13_lv_pmos[ids] from=4.5u to=5u
-meas tran bias_b_final avg @n.xbefore.xbias.xo1.nsg13_lv_pmos[ids] from=4.5u to=5u
-meas tran bias_a_valid find @n.xafter.xbias.xo1.nsg13_lv_pmos[ids] at=$&valid_a_at
-meas tran bias_b_valid find @n.xbefore.xbias.xo1.nsg13_lv_pmos[ids] at=$&valid_b_at
+* Bias error when data valid rises, against the current settled before each power-down or the end
+let off_at = 24.5 * $&period
+let settled_a = off_at - 0.3u
+let end_at = 52 * $&period
+let settled_b = end_at - 0.3u
+meas tran bias_a_final avg @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] from=$&settled_a to=$&off_at
+meas tran bias_b_final avg @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] from=$&settled_b to=$&end_at
+meas tran bias_a_valid find @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] at=$&valid_a_at
+meas tran bias_b_valid find @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] at=$&valid_b_at
 let error_a = abs(bias_a_valid - bias_a_final) / abs(bias_a_final) * 100
 let error_b = abs(bias_b_valid - bias_b_final) / abs(bias_b_final) * 100
 let bias_error_pct = 0.5 * (error_a + error_b) + 0.5 * abs(error_a - error_b)
 print bias_error_pct
 
-* First integrator held at zero during reset
-meas tran release when v(xafter.int_rst)=$&half fall=1
+* First integrator held at zero during the first reset
+meas tran release when v(xdut.int_rst)=$&half fall=1
 let hold_from = en_a + 0.6u
-let swing = abs(v(xafter.x1p) - v(xafter.x1n))
+let swing = abs(v(xdut.x1p) - v(xdut.x1n))
 meas tran reset_swing max swing from=$&hold_from to=$&release
 let int1_reset_mv = reset_swing * 1000
 let release_us = (release - en_a) * 1e6

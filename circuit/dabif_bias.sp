@@ -49,21 +49,27 @@ xtkick timer kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 xtoff timer en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xctimer timer vss cap_cmim w=11.5u l=11.5u  $ 0.2 pF, about 0.2 us at tt
 
-* sense the timer with hysteresis
-xsp1 schmitt_p timer vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsp2 schmitt_out timer schmitt_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsp3 schmitt_p schmitt_out vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn1 schmitt_n timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn2 schmitt_out timer schmitt_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsn3 schmitt_n schmitt_out vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sense the timer
+* The timer ramp is monotonic and is emptied only with en, so a plain inverter
+* and the gates after it give a clean edge. A Schmitt trigger here snapped
+* faster than the solver could follow at slow_cold.
+xsp1 timer_sensed timer vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long, limits the crowbar current on the slow ramp
+xsn1 timer_sensed timer vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate ready with enable
-xsetp settled schmitt_out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsetn settled schmitt_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsetp settled timer_sensed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsetn settled timer_sensed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnandp1 ready_n settled vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnandp2 ready_n en_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnandn1 ready_n settled nand_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnandn2 nand_mid en_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoutp ready ready_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives a flip-flop reset pin
 xoutn ready ready_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Estimated wire loads
+cwkick kick vss 2f
+cwsensed timer_sensed vss 2f
+cwsettled settled vss 2f
+cwreadyn ready_n vss 2f
+cwready ready vss 5f
 .ends dabif_bias

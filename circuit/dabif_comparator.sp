@@ -45,4 +45,18 @@ XQP q lqb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XQBN qb lq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQBP qb lq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Estimated wire loads
+* The regenerative nodes also need them in simulation, where a latch with only
+* junction charge snaps faster than the solver can follow.
+cwtail tail vss 2f
+cwxp xp vss 1f
+cwxn xn vss 1f
+cwop op vss 2f
+cwon on vss 2f
+cwsq sq vss 1f
+cwsqb sqb vss 1f
+cwlq lq vss 2f
+cwlqb lqb vss 2f
+cwclkb clkb vss 2f
+
 .ends dabif_comparator

@@ -57,7 +57,8 @@ not run yet.
      - Serious
      - The direct path is driven from a one-tenth-swing tap, so its resistor is near 270 kOhm. The summer's measured
        time constant enters the coefficient solve.
-     - ``summer`` bench (``tau_ns``) at every corner, read by ``model/coefficients.tcl -tau``.
+     - ``summer`` bench (``tau_ns``), read by ``make coefficients``. The node measures 16.3 ns at tt with the
+       comparator in reset, over the 12 ns budget, so this budget is listed as open in ``signoff/pending``.
    * - DR7
      - The plan's claimed temperature compensation of the notch does not exist under a constant-gm bias, and the worst
        notch error with a 10 mV comparator offset leaves the model at 42.0 to 43.3 dB.
@@ -81,13 +82,15 @@ not run yet.
      - With both DAC legs low in power-down, the IF source drives about 1.5 to 2 uA through Rin and Rdac to vss.
      - Moderate
      - Tri-state DAC and direct-path drivers that float in power-down.
-     - ``powerdown`` bench (``if_input_na``).
+     - ``powerdown`` bench (``if_input_na``). No DC path remains, and the IF input carries only the leakage of the
+       floating OTA outputs, about 1 uA at fast_hot.
    * - DR11
      - The OTA's finite gain and bandwidth lower the notch by 3.5% to 4.5%, so the old trim search stopped at code 0
        with the notch still low at slow_cold.
      - Moderate
      - Trim range moved to 1.22 pF to 1.95 pF.
-     - ``notch`` bench prints the chosen ``code`` at every corner, which must not sit at either end.
+     - ``notch`` bench prints the chosen ``code`` at every corner. It picks 1 at slow_cold, 8 at tt and 15 at
+       fast_hot, so the top end is reached at fast_hot and the finding stays open in ``signoff/pending``.
    * - DR12
      - Rin and Rdac raise the first integrator's noise gain, and the OTA's phase lag can make its in-circuit Q
        negative.

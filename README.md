@@ -45,7 +45,52 @@ sections 2 and 3).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and from the run named beside it. "Run A" is
+`signoff run signoff/dabif.toml` on this tree, 2026-12-19, 21 minutes on 8 cores. "Blocks" is `make blocks` on the
+same tree. Worst values are over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and
+fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| Loop stable, peak virtual-ground error | 50 mV or less | 6.0 mV | fast_hot | Run A |
+| First integrator peak swing, -6 dBFS | 0.5 V or less | 0.32 V | tt | Run A |
+| Second integrator peak swing, -6 dBFS | 0.5 V or less | 0.26 V | fast_hot | Run A |
+| In-band tone against the -6 dBFS input | 1 dB or less | 0.29 dB | slow_cold | Run A |
+| Same, 8 mismatch samples at tt | 1 dB or less | 0.52 dB over 7 samples, sample 3 stopped by ngspice | tt | Run A |
+| Enable to data valid | 3 us or less | 2.00 us | tt, fast_hot (slow_cold open) | Run A |
+| Bias error when data valid rises | 2% or less | 0.0005% | tt, fast_hot (slow_cold open) | Run A |
+| Bias 2 us after a 10 us supply ramp, en high | 2% or less | 1.5e-7 % | fast_hot | Run A |
+| OTA unity-gain frequency, 2 pF | 40 MHz or more | 95.8 MHz | tt | Run A |
+| OTA phase margin, 2 pF | 55 degrees or more | 59.1 degrees | fast_hot | Run A |
+| CMFB phase margin, 2 pF | 50 degrees or more | 61.3 degrees | fast_hot | Run A |
+| Notch, trim searched at 27 C and held | 3% or less | 2.69% (code 1) | slow_cold | Run A |
+| Same, 8 mismatch samples at tt | 3% or less | 0.78% | tt | Run A |
+| Active power at 1.2 V | 1.2 mW or less | 0.65 mW | tt | Run A |
+| Power-down current (stretch) | 2 uA or less | 1.6 uA | fast_hot | Run A |
+| Model rows, logic bench, reset test, flow | | not built yet | | `signoff/pending` |
+
+| Block figure | Budget | Figure | Corner | Run |
+|---|---|---|---|---|
+| Bitstream tone at -6 dBFS input | | -5.85 dBFS, SNDR 29 dB over 3 bins of a 256-cycle record | tt | Run A |
+| Comparator decision at 1 mV | 10 ns or less | 6.4 ns | slow_cold | Blocks |
+| Comparator offset, 3 sigma of 8 samples | 5 mV or less | 4.3 mV | tt | Blocks |
+| Capacitor-bank branch time constant | under 1 ns | 0.74 ns | slow_cold | Blocks |
+| Reset switch time constant, full bank | under 100 ns | 7.9 ns | slow_cold | Blocks |
+| Summer node time constant | 12 ns or less | 16.5 ns (18.0 at slow_cold) | tt | Blocks |
+| OTA supply current, loaded DC gain | 250 uA, 40 dB | 243.5 uA, 40.7 dB | tt | `signoff sim ... ota --corner tt` |
+| Bias current, ready after enable | 40 uA, 0.5 us | 35.3 uA, 0.12 us | tt | Blocks |
+| Notch trim code at 27 C | not at either end | 1, 8, 15 | slow_cold, tt, fast_hot | Run A |
+| IF input current in power-down | | 1.07 uA of leakage | fast_hot | Run A |
+
+Every analog block is simulated as kit transistors. In the loop and wake-up benches the wake-up sequencer and trim
+decoder run as their synthesized gate netlist in Icarus, through ngspice's d_cosim. The power and power-down benches
+simulate the same gate netlist as kit transistors, so their currents include the logic.
+
+The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's
+SNDR row is judged on the model, which is not built yet.
+
+One loop run at tt (`make`, 288 cycles, about 36 us simulated) took 11 minutes 29 seconds of CPU on this machine,
+against the 4-minute budget. This budget is open in `signoff/pending`.
 
 ## Use
 

@@ -46,3 +46,33 @@ tree now.
 - **A decoder output tied straight to an input port.** The thermometer bit 7 equals trim bit 3, so the netlist had two
   ports on one net. Synthesis now buffers such connections (``insbuf``), and the netlist writer refuses two ports on
   one net.
+- **IF input tied to vss in power-down.** The OTA clamped its common-mode sense node to vss while off, which joined
+  the IF input to vss through Rin, the closed reset switch and the 2 MOhm sense resistors (1.5 uA at fast_hot). The
+  sense node is now left free, and the IF input carries only the leakage of the floating OTA outputs
+  (``if_input_na`` in the ``powerdown`` bench).
+- **Power-down operating point failed at tt.** With a reltol of 1e-4, neither gmin nor source stepping nor ngspice's
+  transient fallback found the power-down operating point, and every node went to NaN. The macro benches now ramp the
+  supply, the IF common mode and the static pins from zero in 5 ns steps, so the operating point is the unpowered one
+  and converges at once.
+- **Power-down current of 258 uA at fast_hot.** The operating point that gmin stepping found with the supply already
+  up left logic inputs between the rails. With the supply ramped from zero the same bench reads 1.5 uA.
+- **Time step collapsing during regeneration.** ngspice stopped with "timestep too small" a few nanoseconds after some
+  clock edges, while the comparator or the bias's Schmitt trigger was snapping, and with "trouble with node en" where
+  the enable pin was driven through 1 kOhm. The steps tried were trapezoidal against gear integration, wire loads on
+  the latch and Schmitt nodes, a 100 Ohm enable driver, a 100 ps output delay on the co-simulated logic (which Icarus
+  then refused as a time reversal and was taken out again), larger abstol or gmin, and a reltol of 1e-4. The Schmitt
+  trigger was replaced by a plain inverter on the monotonic timer ramp. The sign-off runs use gear integration with a
+  reltol of 1e-4, as the kit needs. With it every corner of the loop converged, but one mismatch sample stopped
+  exactly at a clock edge, where the retiming flip-flop held an internal node 0.11 V below ground. With 200 ps clock
+  edges in the loop bench that sample ran through. The wake-up bench at slow_cold still stopped with the logic as kit
+  transistors (at valid, "trouble with node en") and runs through with the same gate netlist in Icarus, which is
+  what the wake-up bench now uses. Any run that still stops is listed in ``signoff/pending``.
+- **Loop run of 12.5 minutes at tt.** About 750 kit transistors, 450 of them in the sequencer and decoder, made each
+  Newton iteration cost about 5 ms. The loop bench now runs the same gate netlist in Icarus through d_cosim,
+  integrates with trapezoidal steps at the default tolerance, and keeps the truncation tolerance that XSPICE would cut
+  to 1. The wake, power and power-down benches keep the logic as transistors.
+- **Logic went unknown in co-simulation.** An input bridge with separate low and high thresholds passed a slow clock
+  edge as 0, X, 1, which left every counter flip-flop unknown. The bridges now switch at one threshold, VDD/2.
+- **Kit cell models without their specify blocks did nothing.** The blocks drive the cells' ``delayed_`` inputs, so
+  every flip-flop stayed unknown once they were removed for Icarus. The compile copy now connects those inputs to
+  the pins.
