@@ -46,7 +46,7 @@ sections 2 and 3).
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and from the run named beside it. "Run A" is
-`signoff run signoff/dabif.toml` on this tree, 2026-12-19, 21 minutes on 8 cores. "Blocks" is `make blocks` on the
+`signoff run signoff/dabif.toml` on this tree, 2026-12-19, 20 minutes on 8 cores, which ended SIGNOFF OPEN. "Blocks" is `make blocks` on the
 same tree. Worst values are over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and
 fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 
@@ -55,10 +55,10 @@ fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 | Loop stable, peak virtual-ground error | 50 mV or less | 6.0 mV | fast_hot | Run A |
 | First integrator peak swing, -6 dBFS | 0.5 V or less | 0.32 V | tt | Run A |
 | Second integrator peak swing, -6 dBFS | 0.5 V or less | 0.26 V | fast_hot | Run A |
-| In-band tone against the -6 dBFS input | 1 dB or less | 0.29 dB | slow_cold | Run A |
-| Same, 8 mismatch samples at tt | 1 dB or less | 0.52 dB over 7 samples, sample 3 stopped by ngspice | tt | Run A |
-| Enable to data valid | 3 us or less | 2.00 us | tt, fast_hot (slow_cold open) | Run A |
-| Bias error when data valid rises | 2% or less | 0.0005% | tt, fast_hot (slow_cold open) | Run A |
+| In-band tone against the -6 dBFS input | 1 dB or less | 0.34 dB | slow_cold | Run A |
+| Same, 8 mismatch samples at tt | 1 dB or less | 0.52 dB | tt, sample 1 | Run A |
+| Enable to data valid, later of two phases of en | 3 us or less | 2.13 us | slow_cold | Run A |
+| Bias error when data valid rises | 2% or less | 0.0005% | fast_hot | Run A |
 | Bias 2 us after a 10 us supply ramp, en high | 2% or less | 1.5e-7 % | fast_hot | Run A |
 | OTA unity-gain frequency, 2 pF | 40 MHz or more | 95.8 MHz | tt | Run A |
 | OTA phase margin, 2 pF | 55 degrees or more | 59.1 degrees | fast_hot | Run A |
@@ -72,6 +72,7 @@ fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 | Block figure | Budget | Figure | Corner | Run |
 |---|---|---|---|---|
 | Bitstream tone at -6 dBFS input | | -5.85 dBFS, SNDR 29 dB over 3 bins of a 256-cycle record | tt | Run A |
+| First integrator during reset | | 10.4 mV differential | slow_cold | Run A |
 | Comparator decision at 1 mV | 10 ns or less | 6.4 ns | slow_cold | Blocks |
 | Comparator offset, 3 sigma of 8 samples | 5 mV or less | 4.3 mV | tt | Blocks |
 | Capacitor-bank branch time constant | under 1 ns | 0.74 ns | slow_cold | Blocks |
@@ -89,8 +90,8 @@ simulate the same gate netlist as kit transistors, so their currents include the
 The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's
 SNDR row is judged on the model, which is not built yet.
 
-One loop run at tt (`make`, 288 cycles, about 36 us simulated) took 11 minutes 29 seconds of CPU on this machine,
-against the 4-minute budget. This budget is open in `signoff/pending`.
+One loop run at tt (`make`, 288 cycles, about 36 us simulated) took 11 minutes 29 seconds of CPU on this machine in
+a `signoff sim` run during this work, against the 4-minute budget. This budget is open in `signoff/pending`.
 
 ## Use
 
