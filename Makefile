@@ -6,13 +6,13 @@ KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdc
 KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
-.PHONY: all loop logic netlist coefficients test test-tools blocks signoff pending clean
+.PHONY: all loop logic netlist coefficients test test-tools blocks crossed signoff pending clean
 
 # Run the modulator at typical and print its tone and SNDR
 all: loop
 
 loop: logic
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --samples 0
 
 # Synthesize the logic into kit cells
 logic: build/logic/dabif_logic.sp build/logic/dabif_logic.vvp
@@ -40,7 +40,7 @@ netlist: logic
 
 # Solve the loop coefficients with the summer time constant measured at tt
 coefficients: logic
-	signoff sim $(SIGNOFF_CONFIG) summer --corner tt --out build/coefficients | tee build/coefficients.log
+	signoff sim $(SIGNOFF_CONFIG) summer --corner tt --samples 0 --out build/coefficients | tee build/coefficients.log
 	tau=$$(sed -n 's/.*tau_ns=\([0-9.e+-]*\).*/\1/p' build/coefficients.log | head -1); \
 	  test -n "$$tau" || { echo "coefficients: the summer bench printed no tau_ns"; exit 1; }; \
 	  tclsh model/coefficients.tcl -tau $$tau -comparator 2.5 -excess 1.0
@@ -48,13 +48,10 @@ coefficients: logic
 # What CI runs
 test: logic test-tools blocks signoff
 
-# Run the block benches that no specification row uses, at the corners where
-# their budgets bind
+# Run the block benches that no row uses, at the corners where their budgets
+# bind
 blocks: logic
 	signoff sim $(SIGNOFF_CONFIG) capbank --corner slow_cold --out build/blocks/capbank
-	signoff sim $(SIGNOFF_CONFIG) summer --corner tt --out build/blocks/summer_tt
-	signoff sim $(SIGNOFF_CONFIG) summer --corner slow_cold --out build/blocks/summer_slow_cold
-	signoff sim $(SIGNOFF_CONFIG) summer --corner fast_hot --out build/blocks/summer_fast_hot
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner slow_cold --out build/blocks/comparator_slow_cold
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner fast_hot --out build/blocks/comparator_fast_hot
 	signoff sim $(SIGNOFF_CONFIG) comparator_offset --corner tt --samples 8 --out build/blocks/comparator_offset
@@ -62,6 +59,12 @@ blocks: logic
 
 test-tools:
 	tclsh tests/spectrum.test
+	tclsh tests/trim.test
+	tclsh tests/merge_fingers.test
+
+# Run each block's shortest bench at the crossed corners, outside CI
+crossed: logic
+	tclsh benches/crossed.tcl
 
 # Print the open items even when sign-off fails
 signoff: logic

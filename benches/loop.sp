@@ -9,8 +9,8 @@
 .csparam stop={stop}
 .csparam half={vdd/2}
 
-* Trim codes found by the notch bench at 27 C for each corner's process and supply
-.param code={vdd < 1.1 ? 1 : (vdd > 1.3 ? 15 : 8)}
+* Trim code, replaced by the one that benches/loop.tcl searches at 27 C
+.param code=8
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 

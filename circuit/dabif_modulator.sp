@@ -9,6 +9,13 @@
 
 .subckt dabif_modulator vdd vss clk en inp inn trim0 trim1 trim2 trim3 bit valid
 
+* Resonator
+* It stays the first instance, so that a mismatch sample draws the same values
+* for its devices here as in the notch bench's resonator, where the trim code
+* of that sample is searched.
+xresonator vdd vss sum1p sum1n x1p x1n x2p x2n inp inn vcm ib1 ib2 en int_rst therm0 therm1 therm2
++ therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 dabif_resonator
+
 * Bias and clocks
 xbias vdd vss en ib1 ib2 vcm ready dabif_bias
 xclocking vdd vss clk clock_enable en q clk_buf clk_gated y yb bit dabif_clocking
@@ -17,10 +24,6 @@ xclocking vdd vss clk clock_enable en q clk_buf clk_gated y yb bit dabif_clockin
 xlogic vdd vss clk_buf clk_gated en ready trim0 trim1 trim2 trim3 clock_enable int_rst valid
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12
 + therm13 therm14 dabif_logic
-
-* Resonator
-xresonator vdd vss sum1p sum1n x1p x1n x2p x2n inp inn vcm ib1 ib2 en int_rst therm0 therm1 therm2
-+ therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 dabif_resonator
 
 * Quantizer and feedback
 xsummer x1p x1n x2p x2n tapp tapn sump sumn vss dabif_summer

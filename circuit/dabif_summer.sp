@@ -2,20 +2,21 @@
 
 .subckt dabif_summer x1p x1n x2p x2n tapp tapn sump sumn vss
 
-* Weights from the coefficient solve with the node time constant of 16.3 ns that
-* the summer bench measured at tt (make coefficients).
-* Each branch is one rppd bar of minimum width, to keep the node small, at about 258 Ohm per square.
+* Weights from the coefficient solve for the four-pole target with a 38 ns
+* node pole (make coefficients). Each branch is one rppd bar of minimum width.
 
 * First integrator, c1
-xr1p x1p sump vss rppd w=0.5u l=1016.9u b=0 ps=0.18u  $ 519.7 kOhm
-xr1n x1n sumn vss rppd w=0.5u l=1016.9u b=0 ps=0.18u
+xr1p x1p sump vss rppd w=0.5u l=821u b=0 ps=0.18u  $ 422 kOhm
+xr1n x1n sumn vss rppd w=0.5u l=821u b=0 ps=0.18u
 
 * Second integrator, c2 is negative so the pair is crossed
-xr2p x2n sump vss rppd w=0.5u l=587u b=0 ps=0.18u  $ 300 kOhm, the smallest load an OTA may see
-xr2n x2p sumn vss rppd w=0.5u l=587u b=0 ps=0.18u
+xr2p x2n sump vss rppd w=0.5u l=583.6u b=0 ps=0.18u  $ 300 kOhm, the larger weight sits at the load floor
+xr2n x2p sumn vss rppd w=0.5u l=583.6u b=0 ps=0.18u
 
 * Direct path from the one-tenth tap, its 24.75 kOhm source already subtracted
-xr0p tapn sump vss rppd w=0.5u l=534.1u b=0 ps=0.18u  $ 273.0 kOhm
-xr0n tapp sumn vss rppd w=0.5u l=534.1u b=0 ps=0.18u
+xr0p tapn sump vss rppd w=0.5u l=486u b=0 ps=0.18u  $ 249.9 kOhm
+xr0n tapp sumn vss rppd w=0.5u l=486u b=0 ps=0.18u
 
+* Node pole
+xcnode sump sumn cap_cmim w=8.76u l=8.76u  $ 117 fF across the nodes, sets the fourth pole near 38 ns with the bars and comparator
 .ends dabif_summer

@@ -5,17 +5,20 @@
 set pi [expr {acos(-1)}]
 set w0 [expr {$pi / 4}]
 
-# Delay-free target NTF (numerator, denominator in z^-1)
+# Delay-free target NTF (numerator, denominator in z^-1).
+# The fourth pole, at -0.44, is the one that the summer node supplies.
 set ntf_zeros {1.0 -1.4142135623730951 1.0}
-set ntf_poles {1.0 -0.85 0.38 -0.10}
+set ntf_poles {1.0 -0.85 0.3909 0.051 -0.162}
 
 proc usage {} {
-    puts stderr "usage: coefficients.tcl ?-tau NS? ?-comparator NS? ?-excess NS? ?-vdd V? ?-c PF?"
+    puts stderr "usage: coefficients.tcl ?-tau NS? ?-comparator NS? ?-excess NS? ?-vdd V? ?-c PF? ?-load FF?"
     exit 2
 }
 
-# Read the measured loop timing
-array set option {-tau 11.0 -comparator 2.0 -excess 1.0 -vdd 1.2 -c 1.59 -period 125.0}
+# Read the measured loop timing.
+# -load is the summer node's capacitance other than the bars and the
+# differential capacitor (comparator input and wiring).
+array set option {-tau 38.0 -comparator 2.5 -excess 1.0 -vdd 1.2 -c 1.59 -period 125.0 -load 20.0}
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
     if {![info exists option($key)] || ![string is double -strict $value]} usage
@@ -129,15 +132,43 @@ for {set n 1} {$n < $count} {incr n} {
     set worst [expr {max($worst, abs($fit - [lindex $target $n]))}]
 }
 
-# Scale to resistors: state scale k = VDD/8, direct tap at VDD/10
+# Scale to resistors: state scale k = VDD/8, direct tap at VDD/10.
+# The larger of the x1 and x2 weights is pinned at the 300 kOhm load floor.
 set period_s [expr {$option(-period) * 1e-9}]
 set cap [expr {$option(-c) * 1e-12}]
 set coupling [expr {$period_s / ($w0 * $cap)}]
 set dac [expr {8 * $period_s / $cap}]
 set input [expr {$dac / 2}]
-set summer_x2 300e3
-set summer_x1 [expr {$summer_x2 * abs($c2) / $c1}]
-set summer_direct [expr {$summer_x2 * abs($c2) / ($c0 / 0.8)}]
+set floor 300e3
+set scale [expr {$floor * max(abs($c1), abs($c2))}]
+set summer_x1 [expr {$scale / abs($c1)}]
+set summer_x2 [expr {$scale / abs($c2)}]
+set summer_direct [expr {$scale / ($c0 / 0.8)}]
+
+# Bar resistance and capacitance from the kit's rppd model (um, Ohm, F).
+# Each end of a bar carries half of its area and perimeter capacitance.
+proc bar_length {resistance width} {
+    set sheet 260.0
+    set contact [expr {35.0 / $width}]
+    expr {($resistance - 2 * $contact) * ($width + 0.006) / $sheet}
+}
+proc bar_end_capacitance {length width} {
+    set head 0.86
+    expr {90e-18 * 0.5 * ($length + $head) * $width + 25e-18 * 0.5 * ($length + $head + $width)}
+}
+
+# Size the node capacitor for the summer pole.
+# The one-tenth tap's own 24.75 kOhm is part of the direct path, so its bar is
+# that much shorter.
+set tap_source 24.75e3
+set width 0.5
+set node_resistance [expr {1.0 / (1.0 / $summer_x1 + 1.0 / $summer_x2 + 1.0 / $summer_direct)}]
+set bars 0.0
+foreach resistance [list $summer_x1 $summer_x2 [expr {$summer_direct - $tap_source}]] {
+    set bars [expr {$bars + [bar_end_capacitance [bar_length $resistance $width] $width]}]
+}
+set node_capacitance [expr {$option(-tau) * 1e-9 / $node_resistance}]
+set differential [expr {($node_capacitance - $bars - $option(-load) * 1e-15) / 2.0}]
 
 puts [format "c0 = %.4f" $c0]
 puts [format "c1 = %.4f" $c1]
@@ -149,3 +180,16 @@ puts [format "r_input_kohm = %.1f" [expr {$input / 1e3}]]
 puts [format "r_summer_x1_kohm = %.1f" [expr {$summer_x1 / 1e3}]]
 puts [format "r_summer_x2_kohm = %.1f" [expr {$summer_x2 / 1e3}]]
 puts [format "r_summer_direct_kohm = %.1f" [expr {$summer_direct / 1e3}]]
+puts [format "bar_x1_um = %.1f" [bar_length $summer_x1 $width]]
+puts [format "bar_x2_um = %.1f" [bar_length $summer_x2 $width]]
+puts [format "bar_direct_um = %.1f" [bar_length [expr {$summer_direct - $tap_source}] $width]]
+puts [format "load_int1_kohm = %.1f" [expr {1e-3 / (1.0 / $summer_x1 + 1.0 / $coupling)}]]
+puts [format "load_int2_kohm = %.1f" [expr {1e-3 / (1.0 / $summer_x2 + 1.0 / $coupling)}]]
+puts [format "node_resistance_kohm = %.1f" [expr {$node_resistance / 1e3}]]
+puts [format "node_capacitance_ff = %.1f" [expr {$node_capacitance * 1e15}]]
+puts [format "bars_ff = %.1f" [expr {$bars * 1e15}]]
+puts [format "differential_cap_ff = %.1f" [expr {$differential * 1e15}]]
+if {$differential <= 0} {
+    puts stderr "coefficients: the bars alone exceed the node capacitance for this time constant"
+    exit 1
+}

@@ -1,0 +1,106 @@
+# DABIF resonator AC rig for the trim search
+
+source [file join [file dirname [info script]] .. tools trim.tcl]
+
+namespace eval notch_rig {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable target 1e6
+    variable search_target 0.0
+}
+
+# Stop with a plain message when signoff did not start the bench
+proc notch_rig::environment {bench} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
+        if {![info exists ::env($name)]} {
+            puts stderr "$bench: $name is not set; run this bench through signoff"
+            exit 2
+        }
+    }
+}
+
+# Run an ngspice deck in batch mode and return its output
+proc notch_rig::ngspice {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^.*(Timestep too small|Error:|ERROR|simulation\(s\) aborted).*$} $text line]} {
+        error "ngspice reported a failure in $log: [string trim $line]"
+    }
+    return $text
+}
+
+# Notch error in percent for one code at one temperature.
+# The resonator is placed first, so that it draws the same mismatch sample as
+# the resonator inside dabif_modulator, which is also its first instance.
+proc notch_rig::error_pct {code temp} {
+    variable root
+    variable target
+    set deck [file join $::env(SIGNOFF_DIR) notch_${code}_${temp}.sp]
+    set handle [open $deck w]
+    puts $handle "* DABIF notch, code $code at $temp C"
+    puts $handle ".include $::env(SIGNOFF_HEADER)"
+    puts $handle ".temp $temp"
+    puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    puts $handle ".include $root/circuit/dabif_resonator.sp"
+    puts $handle {
+* Resonator loaded by the summer and the enabled DAC, as in the loop
+xres vdd 0 sum1p sum1n x1p x1n x2p x2n inp inn vcm ib1 ib2 en rst therm0 therm1 therm2
++ therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 dabif_resonator
+xsummer x1p x1n x2p x2n tapp tapn sump sumn 0 dabif_summer
+xdac vdd 0 en y yb q qb sum1p sum1n tapp tapn dabif_dac
+xbias vdd 0 en ib1 ib2 vcm ready dabif_bias
+
+vdd vdd 0 {vdd}
+
+* Bias enabled, integrators out of reset
+ven en_source 0 {vdd}
+ren en_source en 1k
+rrst 0 rst 1k
+
+* IF input, differential AC around VDD/2, 1 kOhm on each leg
+vinp inp_source 0 dc {vdd/2} ac 0.5
+vinn inn_source 0 dc {vdd/2} ac 0.5 180
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* Hold the DAC inputs at mid-rail.
+* Static levels would push a DC current into the first integrator and move the
+* resonator off its operating point, so the drivers are held near VDD/2, which
+* loads the virtual ground as the running loop does.
+vhigh high 0 {vdd}
+vmid mid 0 {vdd/2}
+rmid_y mid y 1k
+rmid_yb mid yb 1k
+rmid_q mid q 1k
+rmid_qb mid qb 1k}
+    for {set unit 0} {$unit < 15} {incr unit} {
+        puts $handle "r_therm$unit [expr {$unit < $code ? "high" : "0"}] therm$unit 1k"
+    }
+    puts $handle {
+.control
+ac lin 801 0.4meg 2meg
+let magnitude = mag(v(x2p) - v(x2n))
+let slope = deriv(magnitude)
+meas ac notch_hz when slope=0 fall=1
+.endc
+.end}
+    close $handle
+
+    set frequency [trim::notch_hz [ngspice $deck]]
+    expr {100.0 * ($frequency - $target) / $target}
+}
+
+# Search the code at 27 C and report each step
+proc notch_rig::search {bench target} {
+    trim::search [list notch_rig::logged $bench] $target
+}
+
+proc notch_rig::logged {bench code} {
+    set error [error_pct $code 27]
+    puts [format "%s: code %2d at 27 C is %+.2f%%" $bench $code $error]
+    return $error
+}
