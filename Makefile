@@ -6,7 +6,7 @@ KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdc
 KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
-.PHONY: all loop logic netlist coefficients test test-tools blocks crossed signoff pending clean
+.PHONY: all loop logic netlist coefficients test test-tools blocks crossed long signoff pending clean
 
 # Run the modulator at typical and print its tone and SNDR
 all: loop
@@ -65,6 +65,17 @@ test-tools:
 # Run each block's shortest bench at the crossed corners, outside CI
 crossed: logic
 	tclsh benches/crossed.tcl
+
+# Run the loop for 1056 measured cycles at each corner, outside CI
+LONG_CONFIG := build/long/dabif_long.toml
+long: logic
+	mkdir -p build/long
+	{ cat $(SIGNOFF_CONFIG); printf '\n[[bench]]\nname = "loop_long"\ncommand = "tclsh benches/loop.tcl 1056"\n'; \
+	  sed -n '/^name = "loop"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 180\n'; } > $(LONG_CONFIG)
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(LONG_CONFIG) loop_long --corner $$corner --samples 0 --out build/long/$$corner > build/long/$$corner.log 2>&1 & \
+	done; wait
+	grep -h '^loop_long' build/long/*.log | tee build/long/results.txt
 
 # Print the open items even when sign-off fails
 signoff: logic

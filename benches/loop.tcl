@@ -9,6 +9,13 @@ set root $notch_rig::root
 # Work in the run folder, where the deck writes its bitstream
 cd $env(SIGNOFF_DIR)
 
+# Take the measured record length, 256 cycles unless given
+set cycles [expr {[llength $argv] ? [lindex $argv 0] : 256}]
+if {![string is integer -strict $cycles] || $cycles < 256} {
+    puts stderr "usage: loop.tcl ?CYCLES?"
+    exit 2
+}
+
 # Inline a project file, its own project includes, and the project root
 proc expand {path} {
     global root
@@ -33,8 +40,9 @@ puts "loop: trim code $code, [format %+.2f [dict get $search error]]% at 27 C"
 
 # Write the loop deck with that code
 set body [expand [file join $root benches loop.sp]]
-if {![regsub -line {^\.param code=\d+$} $body ".param code=$code" body]} {
-    puts stderr "loop: benches/loop.sp has no '.param code=' line to set"
+if {![regsub -line {^\.param code=\d+$} $body ".param code=$code" body]
+    || ![regsub -line {^(\.param start=\S+) stop=\{289/fs\}$} $body "\\1 stop={[expr {$cycles + 33}]/fs}" body]} {
+    puts stderr "loop: benches/loop.sp has no '.param code=' or stop line to set"
     exit 1
 }
 set deck [file join $env(SIGNOFF_DIR) loop.sp]
@@ -68,7 +76,7 @@ puts "int2_peak_v = $figure(int2_peak_v)"
 puts [format "valid_us = %.3f" [expr {$figure(valid_at) * 1e6}]]
 
 # Measure the bitstream's tone and SNDR
-if {[catch {exec tclsh [file join $here loop_post.tcl] 2>@1} output]} {
+if {[catch {exec tclsh [file join $here loop_post.tcl] $cycles 2>@1} output]} {
     puts stderr "loop: $output"
     exit 1
 }

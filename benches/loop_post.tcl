@@ -4,7 +4,11 @@
 source [file join [file dirname [info script]] .. tools spectrum.tcl]
 
 set fs 8e6
-set cycles 256
+set cycles [expr {[llength $argv] ? [lindex $argv 0] : 256}]
+if {![string is integer -strict $cycles] || $cycles < 256} {
+    puts stderr "usage: loop_post.tcl ?CYCLES?, at least 256"
+    exit 2
+}
 set settle 32
 set input_dbfs [expr {20.0 * log10(0.5)}]
 
@@ -31,14 +35,16 @@ while {[gets $handle line] >= 0} {
 close $handle
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : [tcl::mathfunc::max {*}$clock]}]
 
-# Take the 256 cycles after the settling ones
+# Take whole 256-cycle records after the settling cycles, on which the tone is
+# coherent
 set stream [spectrum::sample $times $clock $bits [expr {$vdd / 2.0}]]
 puts "loop_post: [llength $stream] clock cycles read"
 if {[llength $stream] < $settle + $cycles} {
     puts stderr "loop_post: only [llength $stream] cycles, $settle + $cycles needed"
     exit 1
 }
-set stream [lrange $stream $settle [expr {$settle + $cycles - 1}]]
+set record [expr {$cycles / 256 * 256}]
+set stream [lrange $stream $settle [expr {$settle + $record - 1}]]
 
 set result [spectrum::measure $stream $fs 0.95e6 1.05e6]
 puts [format "tone_dbfs = %.3f" [dict get $result tone_dbfs]]

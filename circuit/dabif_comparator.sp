@@ -46,17 +46,19 @@ XQBN qb lq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XQBP qb lq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Estimated wire loads
-* The regenerative nodes also need them in simulation, where a latch with only
-* junction charge snaps faster than the solver can follow.
+* The regenerative nodes carry what a drawn StrongARM of this size has on its
+* routing. With 1 fF to 2 fF there, an input near zero at the clock edge left
+* the latch resolving late while the SR latch flipped, and the time step
+* collapsed at slow_cold.
 cwtail tail vss 2f
-cwxp xp vss 1f
-cwxn xn vss 1f
-cwop op vss 2f
-cwon on vss 2f
-cwsq sq vss 1f
-cwsqb sqb vss 1f
-cwlq lq vss 2f
-cwlqb lqb vss 2f
+cwxp xp vss 3f
+cwxn xn vss 3f
+cwop op vss 6f
+cwon on vss 6f
+cwsq sq vss 3f
+cwsqb sqb vss 3f
+cwlq lq vss 6f
+cwlqb lqb vss 6f
 cwclkb clkb vss 2f
 
 .ends dabif_comparator

@@ -76,3 +76,30 @@ tree now.
 - **Kit cell models without their specify blocks did nothing.** The blocks drive the cells' ``delayed_`` inputs, so
   every flip-flop stayed unknown once they were removed for Icarus. The compile copy now connects those inputs to
   the pins.
+
+## Second round: four-pole loop, notch trim and drawn core
+
+- **Loop run stopped 58 cycles in at slow_cold.** With the summer's node capacitor in place, the slow_cold loop stopped
+  with "timestep too small, cause unrecorded" at 7.31 us, and the same deck with 300 ps clock edges stopped at 1.19 us,
+  5.6 ns after a rising edge during the integrator reset. The saved waveforms showed the comparator at its metastable
+  point. The summer input was near zero at the edge, the StrongARM resolved late and the SR latch flipped while it
+  regenerated, with 1 fF to 2 fF on each of those nodes. The regenerative and latch nodes now carry 3 fF to 6 fF of
+  estimated wire load, which is what their routing will add once drawn. The 1.2 us case then runs through, and so
+  does the whole 288-cycle slow_cold run (vg error 5.4 mV). The comparator keeps its budgets: 7.24 ns at 1 mV at
+  slow_cold, 4.0 mV offset (3 sigma of 8 samples) at tt.
+- **CMFB loop opened with an inductor gave a wrong operating point.** Inside the loaded resonator the operating point
+  needs ngspice's transient fallback, which treats a 1 GH break inductor as open, so the error amplifier's gate sat at
+  16 mV and no crossover was found. The loop is now broken by a series AC source at the gate, which keeps the DC
+  point exact and sees only the gate's capacitance.
+- **Trim range off-centre.** The first bank's 1.22 pF to 1.95 pF range put slow_cold at code 1.5 and fast_hot at
+  14.4 (fractional codes from a fit of the notch against bank capacitance), so the search reached codes 1 and 15. The
+  steps are now 3.14% and the range puts the two extreme corners on codes 1 and 14 of the drawn bank.
+- **Drawn bank 0.6% to 0.8% low on the notch.** The extracted wiring adds about 8.5 fF across the bank and 0.36 fF
+  for each unit switched in. The fixed capacitor and the units were made smaller by that amount.
+- **Magic's MIM.e on every top-plate tap.** Magic flags any TopMetal1 that crosses a MIM edge as unrelated metal,
+  even when it is the plate's own connection, and the kit's own capacitor arrays fail the same way while KLayout
+  passes them. The top plates now leave through TopVia2 and TopMetal2 and drop to a TopMetal1 pad 1.64 um below the
+  plate's via (TM1.b).
+- **Generated NMOS against its guard ring.** The kit's MOS generator with the top gate contact removed and a guard
+  ring fails pSD.j, so both gate contacts are kept and the drains and sources leave sideways on metal2 jogs, clear of
+  the top contact (M2.b, M2.e).
