@@ -1,17 +1,20 @@
 # DABIF build and checks
 
 SIGNOFF_CONFIG := signoff/dabif.toml
+CORE_CONFIG    := signoff/dabif_core.toml
+MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE     ?= python3
 KIT_CELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
-.PHONY: all loop logic netlist coefficients test test-tools blocks crossed long signoff pending clean
+.PHONY: all loop logic layout extracted plot netlist coefficients test test-tools blocks crossed long signoff pending clean
 
 # Run the modulator at typical and print its tone and SNDR
 all: loop
 
-loop: logic
+loop: logic extracted
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt --samples 0
 
 # Synthesize the logic into kit cells
@@ -34,6 +37,26 @@ build/logic/dabif_logic.vvp: build/logic/dabif_logic.sp
 	  iverilog -g2012 -o $@ -s dabif_logic $$scratch/logic.v $$scratch/cells.v $(KIT_VERILOG)/sg13g2_udp.v; \
 	  status=$$?; rm -rf $$scratch; exit $$status
 
+# Draw the OTA core and capacitor bank, failing on any Magic DRC error
+layout: build/layout/dabif_ota_core.gds build/layout/dabif_capbank.gds
+
+build/layout/dabif_ota_core.gds build/layout/dabif_capbank.gds &: layout/dabif_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dabif_core.tcl
+
+# Extract the drawn OTA and merge its parallel fingers for simulation
+extracted: build/layout/dabif_ota_core.merged.spice
+
+# The extraction runs from a copy of the core configuration without the
+# extracted key, which names this very file.
+build/layout/dabif_ota_core.merged.spice: build/layout/dabif_ota_core.gds layout/merge_fingers.tcl
+	sed '/^extracted = /d' $(CORE_CONFIG) > build/layout/extract.toml
+	signoff extract build/layout/extract.toml dabif_ota_core
+	tclsh layout/merge_fingers.tcl build/extracted/dabif_ota_core.spice $@
+
+# Plot both drawn cells for the documentation
+plot: layout
+	$(PYTHON_EXE) layout/plot_core.py build/layout doc/layout_core.png
+
 # Refresh the committed gate netlist from a new synthesis
 netlist: logic
 	cp build/logic/dabif_logic.sp circuit/dabif_logic.sp
@@ -46,7 +69,7 @@ coefficients: logic
 	  tclsh model/coefficients.tcl -tau $$tau -comparator 2.5 -excess 1.0
 
 # What CI runs
-test: logic test-tools blocks signoff
+test: logic extracted test-tools blocks signoff
 
 # Run the block benches that no row uses, at the corners where their budgets
 # bind
@@ -78,8 +101,9 @@ long: logic
 	grep -h '^loop_long' build/long/*.log | tee build/long/results.txt
 
 # Print the open items even when sign-off fails
-signoff: logic
-	status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+signoff: logic extracted
+	status=0; signoff run $(CORE_CONFIG) || status=$$?; \
+	  signoff run $(SIGNOFF_CONFIG) || status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:

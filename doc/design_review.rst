@@ -55,10 +55,10 @@ not run yet.
      - The direct-path resistor needed by the 300 kOhm load floor puts 0.33 pF on the summer node, whose 55 ns time
        constant leaves the direct path 9% short at the next sample.
      - Serious
-     - The direct path is driven from a one-tenth-swing tap, so its resistor is near 270 kOhm. The summer's measured
+     - The direct path is driven from a one-tenth-swing tap, so its resistor is near 250 kOhm. The summer's measured
        time constant enters the coefficient solve.
-     - ``summer`` bench (``tau_ns``), read by ``make coefficients``. The node measures 16.3 ns at tt with the
-       comparator in reset, over the 12 ns budget, so this budget is listed as open in ``signoff/pending``.
+     - ``summer`` bench (``tau_ns``), held by the project's row ``summer_tau`` at every corner and read by ``make
+       coefficients``. Since the four-pole target (DR20) the node pole is set on purpose, see there.
    * - DR7
      - The plan's claimed temperature compensation of the notch does not exist under a constant-gm bias, and the worst
        notch error with a 10 mV comparator offset leaves the model at 42.0 to 43.3 dB.
@@ -88,9 +88,9 @@ not run yet.
      - The OTA's finite gain and bandwidth lower the notch by 3.5% to 4.5%, so the old trim search stopped at code 0
        with the notch still low at slow_cold.
      - Moderate
-     - Trim range moved to 1.22 pF to 1.95 pF.
-     - ``notch`` bench prints the chosen ``code`` at every corner. It picks 1 at slow_cold, 8 at tt and 15 at
-       fast_hot, so the top end is reached at fast_hot and the finding stays open in ``signoff/pending``.
+     - Trim range moved to 1.23 pF to 1.96 pF, in 3.14% steps since L3.
+     - ``notch`` bench prints the chosen ``code`` at every corner. It picks 1 at slow_cold, 7 at tt and 14 at
+       fast_hot, and 1 or 14 at the crossings (``doc/crossed_corners.md``).
    * - DR12
      - Rin and Rdac raise the first integrator's noise gain, and the OTA's phase lag can make its in-circuit Q
        negative.
@@ -100,10 +100,124 @@ not run yet.
    * - DR13
      - At 0.5 um width the rppd width spread is about 6%, which the corners do not model.
      - Moderate
-     - Coupling resistors at least 2 um wide, and 2% of the trim range kept for the width spread.
+     - Coupling resistors at least 2 um wide. Half a trim step (1.56%) is left beyond the extreme corners at each end
+       of the range, and a part further out still trims on code 0 or 15.
      - Read in ``circuit/dabif_resonator.sp`` (2 um coupling bars).
    * - DR14
      - A 3 ns decision at 1 mV with the input common mode at 0.54 V is unlikely at slow_cold.
      - Moderate
      - Decision budget of 10 ns at 1 mV at slow_cold.
      - ``comparator`` bench (``decision_ns``).
+
+Second round
+------------
+
+After the first landing the plan gained a drawn core and a model, and its loop target changed. One reviewer for each
+change read the requirements, the whole plan, both sets of locked limits and the tool notes, with the figures measured
+on the first landing. The review of that landing itself read its netlists, benches and waveforms and ran its benches
+at crossed corners and over longer records (L1 to L6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - Magic writes each OTA finger as its own device (about 140 against 43 instances), which makes every loop run
+       about 1.7 times slower and CI about 37 minutes.
+     - Serious
+     - The drawn OTA is simulated through the project's own capacitance-only extraction with identical parallel
+       fingers merged into one instance with m (``layout/merge_fingers.tcl``, with its tests). The kit scales
+       mismatch by the whole area, m included.
+     - ``loop_runtime`` in ``signoff/pending`` and the duration that ``.ci/run`` prints.
+   * - DR16
+     - The CMFB is shown stable into 2 pF only, while each integrator output's common-mode load is about 0.4 pF.
+     - Moderate
+     - The CMFB loop is opened inside the loaded resonator at every corner, with the smallest trim code.
+     - ``cmfb_loaded`` bench and the project's row ``cmfb_loaded_pm`` (45 degrees or more). The crossover stays near
+       9 MHz with 85 degrees or more at every corner, because the loop's dominant pole is not at the outputs.
+   * - DR17
+     - A forward-Euler step of Ts/64 in the model gives the resonator a Q of about -82.
+     - Moderate
+     - Exact closed-form state update between clock edges.
+     - *Pending* with the model.
+   * - DR18
+     - The bin-by-bin spectrum sum costs about 2.4 s a 16384-sample record, over the model's time budget.
+     - Moderate
+     - FFT or Goertzel pass, delayed-excess sweeps only near the peak.
+     - *Pending* with the model.
+   * - DR19
+     - Two separate logic benches would leave one locked logic row unmeasured.
+     - Moderate
+     - One command bench ``sequencer`` prints both figures.
+     - *Pending* with the logic bench.
+   * - DR20
+     - The three-pole target reaches only 42.4 dB in the loop equations, 40.4 dB at the worst corner, against the
+       42 dB row.
+     - Serious
+     - Four-pole target with its fourth pole from the summer node. A differential 117 fF cap_cmim across the summer
+       nodes sets the pole, and the coefficient solve gives c0 = 0.5874, c1 = 0.4778, c2 = -0.6721 for 38 ns.
+     - ``make coefficients`` (residual 5.3e-3), the ``summer_tau`` row (37.8 ns at tt, 43.7 ns at slow_cold, 32.3 ns
+       at fast_hot) and the loop rows at every corner. The model's SNDR is *pending*.
+   * - DR21
+     - A fourth summer tap from the DAC drivers does not converge and loads the node.
+     - Moderate
+     - Dropped. The summer pole supplies the same content.
+     - Residual printed by ``make coefficients``.
+   * - DR22
+     - A 5 mV comparator offset closes most of the gap between the two targets at an exact notch.
+     - Moderate
+     - Targets are compared with the offset in the loop.
+     - *Pending* with the model.
+   * - DR23
+     - Pinning the x2 weight at 300 kOhm gives an x1 bar under the load floor when x1 is the larger weight.
+     - Moderate
+     - The solve pins the larger of the two weights and prints the loads.
+     - ``make coefficients`` prints 422 kOhm and 300 kOhm for the x1 and x2 bars, and 80.9 kOhm and 75.1 kOhm as the
+       integrators' loads, which the ``ota`` bench's 75 kOhm covers.
+   * - DR24
+     - A long record off the bin centre leaks into the neighbouring bins and reads 1.5 dB low.
+     - Moderate
+     - Coherent tone or a stated exclusion width.
+     - *Pending* with the model's spectrum procedure.
+   * - L1
+     - The loop bench took its trim code from a table keyed by the supply, which is wrong at any crossed corner and
+       for any mismatch sample.
+     - Serious
+     - The loop bench is a command bench that searches its own code at 27 C with the notch bench's procedure, for
+       its own corner and sample, then runs at the corner's temperature. The resonator is the modulator's first
+       instance, so the search and the loop draw the same mismatch for it.
+     - ``tools/trim.tcl`` with ``tests/trim.test`` (18 cases), ``benches/notch_rig.tcl``, and the loop rows.
+   * - L2
+     - ``make`` ran nine loop transients.
+     - Moderate
+     - ``--samples 0``.
+     - Read in the Makefile.
+   * - L3
+     - The notch missed 3% at ff, 85 C, 1.08 V with res and cap bcs (-3.08% held), and the half step plus the drift
+       exceeded 3%.
+     - Serious
+     - The OTA's share of the drift at hot and low supply was cut (input cascode bias tapped higher, shorter PMOS
+       cascodes), and the bank was re-stepped to 3.14% with the range centred so that no corner or crossing picks
+       code 0 or 15.
+     - ``notch`` bench at every corner and crossing. The drift is now -1.35% to +1.24%, so the bound for any process
+       between the corners is 1.56% + 1.35% = 2.91%, still listed as ``notch_trim_range`` in ``signoff/pending``.
+   * - L4
+     - The OTA's phase margin was 59.1 degrees at fast_hot with no fold-node wire load.
+     - Moderate
+     - 62 degrees or more on the schematic with estimated fold-node loads before drawing.
+     - ``ota`` bench on the extracted OTA (``signoff/dabif_core.toml``).
+   * - L5
+     - The StrongARM kicks the summer node in common mode at each clock edge.
+     - Note
+     - None, it settles within about 3 mV before the next decision.
+     - The model's agreement row, *pending*.
+   * - L6
+     - A 1056-cycle loop run at slow_cold stopped with "timestep too small" after about 1018 cycles.
+     - Moderate
+     - The comparator's regenerative and latch nodes carry realistic wire loads, see ``doc/failures.md``.
+     - ``make long`` at each locked corner, recorded in ``doc/failures.md``.
