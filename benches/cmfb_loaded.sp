@@ -69,6 +69,10 @@ xsumb x1pb x1nb x2pb x2nb tappb tapnb sumpb sumnb 0 dabif_summer
 xdacb vdd 0 en y yb q qb sum1pb sum1nb tappb tapnb dabif_dac
 vinjb cmgb cmsb dc 0 ac 1
 
+* Shunt every node with 1 TOhm, as in the notch bench, so that the operating
+* point of the drawn OTA converges without the transient fallback
+.option rshunt=1e12
+
 .control
 ac dec 40 10k 1g
 

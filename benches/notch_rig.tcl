@@ -81,6 +81,12 @@ rmid_qb mid qb 1k}
         puts $handle "r_therm$unit [expr {$unit < $code ? "high" : "0"}] therm$unit 1k"
     }
     puts $handle {
+* Shunt every node with 1 TOhm.
+* The drawn OTA's sense resistors are chains of bars, whose inner nodes left
+* gmin and source stepping singular, and ngspice's transient fallback then
+* took minutes for an operating point that this finds in seconds.
+.option rshunt=1e12
+
 .control
 ac lin 801 0.4meg 2meg
 let magnitude = mag(v(x2p) - v(x2n))

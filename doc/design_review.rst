@@ -201,15 +201,17 @@ at crossed corners and over longer records (L1 to L6).
      - The notch missed 3% at ff, 85 C, 1.08 V with res and cap bcs (-3.08% held), and the half step plus the drift
        exceeded 3%.
      - Serious
-     - The OTA's share of the drift at hot and low supply was cut (input cascode bias tapped higher, shorter PMOS
-       cascodes), and the bank was re-stepped to 3.14% with the range centred so that no corner or crossing picks
-       code 0 or 15.
+     - The OTA's share of the drift at hot and low supply was cut. Its input pair had gone into triode there, and the
+       input cascodes now take their gate from a tap 0.19 V below vdd. The bank was re-stepped to 3.14% with the
+       range centred so that no corner or crossing picks code 0 or 15.
      - ``notch`` bench at every corner and crossing. The drift is now -1.35% to +1.24%, so the bound for any process
        between the corners is 1.56% + 1.35% = 2.91%, still listed as ``notch_trim_range`` in ``signoff/pending``.
    * - L4
      - The OTA's phase margin was 59.1 degrees at fast_hot with no fold-node wire load.
      - Moderate
-     - 62 degrees or more on the schematic with estimated fold-node loads before drawing.
+     - 62.9 degrees or more on the schematic at every corner with 30 fF on each fold node and 10 fF on each cascode
+       source, from 8 top-source fingers and 0.15 um PMOS cascodes. The drawn fold nodes carry 50 fF to 57 fF, and
+       the extracted OTA keeps 64.9 degrees at fast_hot.
      - ``ota`` bench on the extracted OTA (``signoff/dabif_core.toml``).
    * - L5
      - The StrongARM kicks the summer node in common mode at each clock edge.

@@ -11,7 +11,8 @@ loop delay is exactly one clock period. The loop is compensated by impulse-respo
 including a direct path from the comparator's SR latch around the quantizer, are solved so that the sampled impulse
 response of the delayed loop equals that of the delay-free target loop (Northemann et al., "Excess Loop Delay
 compensated Electro-Mechanical Bandpass Sigma-Delta Modulator for Gyroscopes", Procedia Chemistry 1 (2009),
-sections 2 and 3).
+sections 2 and 3). The target has four poles, and the fourth is the summer node's own, set near 38 ns by a capacitor
+across the two summer nodes.
 
 ```
             trim[3:0]                         clk        en
@@ -95,26 +96,39 @@ a `signoff sim` run during this work, against the 4-minute budget. This budget i
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Tcl 8.6 with tcllib, and the
-sign-off command `signoff`, which this project uses but does not contain. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys with `read_slang`, Magic, Netgen,
+KLayout, Tcl 8.6 with tcllib, and the sign-off command `signoff`, which this project uses but does not contain. Only a
+run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the modulator at the typical corner and prints the bitstream's tone (`tone_dbfs`, `tone_error_db`) and in-band SNDR (`sndr_db`) |
-| `make test` | What CI runs: synthesizes the logic, runs the spectrum tests, runs `signoff run signoff/dabif.toml` whole and prints `signoff/pending` |
-| `make coefficients` | Prints the loop coefficients and resistor values from the impulse-response match |
+| `make` | Runs the modulator once at the typical corner and prints its trim code, the loop figures, the bitstream's tone (`tone_dbfs`, `tone_error_db`) and in-band SNDR (`sndr_db`) |
+| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, and prints `signoff/pending` |
+| `make layout` | Draws the OTA core and the capacitor bank into `build/layout/*.gds` and fails on any Magic DRC error |
+| `make extracted` | Extracts the drawn OTA and merges its parallel fingers into the netlist that the benches simulate |
+| `make plot` | Writes `doc/layout_core.png` from the drawn cells |
+| `make coefficients` | Measures the summer's time constant at tt and prints the loop coefficients, resistor values, loads and the summer capacitor from the impulse-response match |
+| `make crossed` | Runs each block's shortest bench at six crossed corners (`doc/crossed_corners.md`) |
+| `make long` | Runs the loop for 1056 measured cycles at each locked corner |
 | `make netlist` | Resynthesizes the logic and refreshes the committed gate netlist `circuit/dabif_logic.sp` |
+
+## Trim
+
+The notch is trimmed by the 4-bit code at 27 C. The code is searched by bisection for the one whose notch lies
+nearest fs/8, then held at every temperature. The loop bench runs the same search on its own corner and mismatch
+sample before its transient, so its code is never taken from a table.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | One block a file: leaf blocks (`dabif_ota`, `dabif_capbank`, `dabif_summer`, `dabif_comparator`, `dabif_dac`, `dabif_bias`) and their parents (`dabif_integrator`, `dabif_resonator`, `dabif_clocking`, `dabif_modulator`), and the generated gate netlist |
-| `benches/` | ngspice decks, the notch search and the loop's spectrum post-processing |
+| `circuit/` | One block a file: leaf blocks (`dabif_ota_core`, `dabif_capbank`, `dabif_summer`, `dabif_comparator`, `dabif_dac`, `dabif_bias`) and their parents (`dabif_ota`, `dabif_integrator`, `dabif_resonator`, `dabif_clocking`, `dabif_modulator`), and the generated gate netlist |
+| `layout/` | Magic script of the drawn core, the finger merge for its extraction, and the layout plot |
+| `benches/` | ngspice decks, the notch rig and search, the loop's command bench and spectrum post-processing, and the crossed-corner runner |
 | `rtl/` | Wake-up sequencer and trim decoder in SystemVerilog, the synthesis script and the gate-netlist writer |
 | `model/` | Coefficient solve |
-| `tools/` | Bitstream spectrum measurement (Tcl) |
-| `tests/` | Tests of the spectrum measurement, and planted faults under `tests/faults/` |
-| `signoff/` | Sign-off configuration, the copy of the locked limits, and the list of open items |
-| `doc/` | Design-review table and design-failure notes |
+| `tools/` | Bitstream spectrum measurement and the trim search (Tcl) |
+| `tests/` | Tests of the Tcl procedures and the finger merge, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configurations, the copies of the locked limits, and the list of open items |
+| `doc/` | Design-review table, failure notes, crossed-corner figures and the layout plot |

@@ -103,3 +103,31 @@ tree now.
 - **Generated NMOS against its guard ring.** The kit's MOS generator with the top gate contact removed and a guard
   ring fails pSD.j, so both gate contacts are kept and the drains and sources leave sideways on metal2 jogs, clear of
   the top contact (M2.b, M2.e).
+- **Input pair in triode at 85 C and 1.08 V.** Inside the resonator, with the real bias, the first integrator's input
+  pair had 0.09 V across it at ff, 85 C, 1.08 V against the 0.15 V it needs, which lowered the notch by a further
+  0.8%. The input cascode gate followed vdd while the pair's source follows VDD/2. The gate now takes a tap 0.19 V
+  below vdd (``pcg``), which gives the pair 0.16 V there, and the drift at that crossing fell from -1.93% to -1.35%.
+- **CMFB margin of 40 to 44 degrees with 0.4 pF on each output.** The CMFB node carried nine 1 um PMOS gates from a
+  5 uA diode. The CMFB sources and loads are now 0.5 um long with a 1:3 mirror, which gives 63 to 68 degrees with
+  0.4 pF, and 84 degrees or more inside the loaded resonator.
+- **57 degrees of phase margin at fast_hot with estimated fold-node loads.** The fold nodes carried too much
+  capacitance and the PMOS cascodes too little gm. The top sources went from 15 to 8 fingers and the cascodes from
+  0.3 um to 0.15 um, for 62.9 degrees with 30 fF on each fold node and 10 fF on each cascode source.
+- **A second operating point of the resonator.** With an intermediate sizing the notch bench found, at fast_hot and
+  at ff, 85 C, 1.08 V, a state with one OTA's inputs and the other's outputs near vss. The fixed top current came from
+  a replica on vcm, so it did not follow the real tail. The replica's gates now take the OTA's own inputs.
+- **Output common mode 29 mV low at slow_cold.** The top mirror's reference ran at another drain voltage than m3 and
+  m4, and the CMFB tail was starved of headroom. A 15 kOhm resistor (``xrbp``) matches the drain voltages and the
+  CMFB pair is 10 um wide.
+- **Layout details of the OTA.** Magic writes no EXTBlock (111/0) over rppd, so the layout script adds it with
+  KLayout's Python module. The kit's via procedures measure their box in internal units and drew nothing until called
+  so. Generated devices with joined gates and full source and drain via coverage broke the metal2 spacing, so the
+  vias cover 80%. Short gates' pads were under the metal2 minimum area and are drawn out over the guard ring. The two
+  vdd trunks were first left apart, which split vdd in LVS.
+- **Operating point of the drawn OTA took minutes.** Every notch deck with the extracted OTA failed gmin and source
+  stepping ("singular matrix" at the inner nodes of the sense-resistor bar chains) and fell back to a transient
+  operating point of more than six minutes. The notch and loaded-CMFB decks now shunt every node with 1 TOhm
+  (``rshunt``), which converges by gmin stepping in seconds with the same notch frequency to seven digits.
+- **Loop with the drawn OTA too slow for sign-off.** The extracted OTA holds 200 devices and 909 capacitors, and a tt
+  loop run was stopped at its 30-minute limit after 1773 s of CPU. The loop now simulates the project's own
+  extraction with the 129 MOS fingers merged into 54 instances (``layout/merge_fingers.tcl``).
