@@ -72,7 +72,8 @@ not run yet.
      - Serious
      - Each loop transient at tt is budgeted at 4 minutes and the model at 2 minutes a corner. Circuit faults aim at
        short benches.
-     - The CPU time of one tt loop run is recorded in the README, and the CI run prints its own duration.
+     - The CPU time of one tt loop run is recorded under ``loop_runtime`` in ``signoff/pending``, and the CI run
+       prints its own duration.
    * - DR9
      - En rising just after a clock edge adds a cycle, and a registered valid adds another, so wake-up reaches 3.0 us.
      - Moderate

@@ -64,6 +64,28 @@ proc capbank_tap {x plate_bottom} {
         [expr {$x + 0.15}] [expr {$plate_bottom - 2.55}]
 }
 
+# Wire a switch centred on x: drain to the virtual-ground bus, source up to
+# metal4 for its plate, gate down to its pin, guard ring to the vss strap.
+# Returns the source column.
+proc capbank_switch {x width pin index floor} {
+    dict with floor {}
+    set drain [expr {$x - 1.2}]
+    set source [expr {$x + 1.2}]
+    capbank_jogs $x $width
+    capbank_rect m2 [expr {$drain - 0.2}] -0.2 [expr {$drain + 0.2}] [expr {$bus_top - 0.1}]
+    capbank_rect via2 [expr {$drain - 0.15}] [expr {$bus_bottom + 0.15}] \
+        [expr {$drain + 0.15}] [expr {$bus_top - 0.15}]
+    capbank_climb $source $climb_y
+    capbank_rect m4 [expr {$source - 0.2}] [expr {$climb_y + 0.6}] \
+        [expr {$source + 0.2}] [expr {$via4_top + 0.05}]
+
+    set gate_y [expr {-($width / 2.0 + 0.22)}]
+    capbank_rect m2 [expr {$x - 0.2}] $pin_bottom [expr {$x + 0.2}] $gate_y
+    capbank_rect m1 [expr {$x - 1.28}] $vss_bottom [expr {$x - 0.78}] [expr {-($width / 2.0 + 0.51)}]
+    capbank_pin $pin $index m2 [expr {$x - 0.2}] $pin_bottom [expr {$x + 0.2}] $pin_top
+    return $source
+}
+
 proc draw_dabif_capbank {} {
     # Take the sizes from circuit/dabif_capbank.sp
     set main_side 28.58
@@ -90,6 +112,8 @@ proc draw_dabif_capbank {} {
     set main_y [expr {$plate_bottom + 0.6 + $main_side / 2.0}]
     set last_x [expr {14 * $pitch}]
     set widest [lindex $unit_sides end]
+    set floor [dict create bus_bottom $bus_bottom bus_top $bus_top climb_y $climb_y \
+        via4_top $via4_top pin_bottom $pin_bottom pin_top $pin_top vss_bottom $vss_bottom]
 
     load dabif_capbank
 
@@ -111,24 +135,11 @@ proc draw_dabif_capbank {} {
 
     # Place the reset switch between the bus and the fixed capacitor's bottom plate
     capbank_place $reset_cell xmreset $reset_x 0
-    set drain [expr {$reset_x - 1.2}]
-    set source [expr {$reset_x + 1.2}]
-    capbank_jogs $reset_x $reset_width
-    capbank_rect m2 [expr {$drain - 0.2}] -0.2 [expr {$drain + 0.2}] [expr {$bus_top - 0.1}]
-    capbank_rect via2 [expr {$drain - 0.15}] [expr {$bus_bottom + 0.15}] \
-        [expr {$drain + 0.15}] [expr {$bus_top - 0.15}]
-    capbank_climb $source $climb_y
-    capbank_rect m4 [expr {$source - 0.2}] [expr {$climb_y + 0.6}] \
-        [expr {$source + 0.2}] [expr {$via4_top + 0.05}]
+    set source [capbank_switch $reset_x $reset_width rst 3 $floor]
     capbank_rect via4 [expr {$source - 0.15}] [expr {$via4_top - 0.3}] \
         [expr {$source + 0.15}] $via4_top
     capbank_rect m5 [expr {$source - 0.41}] [expr {$via4_top - 0.35}] \
         [expr {$source + 0.41}] [expr {$plate_bottom + 0.3}]
-    set gate_y [expr {-($reset_width / 2.0 + 0.22)}]
-    capbank_rect m2 [expr {$reset_x - 0.2}] $pin_bottom [expr {$reset_x + 0.2}] $gate_y
-    capbank_rect m1 [expr {$reset_x - 1.28}] $vss_bottom [expr {$reset_x - 0.78}] \
-        [expr {-($reset_width / 2.0 + 0.51)}]
-    capbank_pin rst 3 m2 [expr {$reset_x - 0.2}] $pin_bottom [expr {$reset_x + 0.2}] $pin_top
 
     # Place the trim units, each switch below its capacitor
     for {set unit 0} {$unit < 15} {incr unit} {
@@ -138,24 +149,8 @@ proc draw_dabif_capbank {} {
         load dabif_capbank
         capbank_place $cell xcu$unit $x [expr {$plate_bottom + 0.6 + $side / 2.0}]
         capbank_place $trim_cell xmtrim$unit $x 0
-
-        set drain [expr {$x - 1.2}]
-        set source [expr {$x + 1.2}]
-        capbank_jogs $x $trim_width
-        capbank_rect m2 [expr {$drain - 0.2}] -0.2 [expr {$drain + 0.2}] [expr {$bus_top - 0.1}]
-        capbank_rect via2 [expr {$drain - 0.15}] [expr {$bus_bottom + 0.15}] \
-            [expr {$drain + 0.15}] [expr {$bus_top - 0.15}]
-        capbank_climb $source $climb_y
-        capbank_rect m4 [expr {$source - 0.2}] [expr {$climb_y + 0.6}] \
-            [expr {$source + 0.2}] [expr {$via4_top + 0.05}]
+        set source [capbank_switch $x $trim_width therm$unit [expr {$unit + 5}] $floor]
         capbank_tap $source $plate_bottom
-
-        set gate_y [expr {-($trim_width / 2.0 + 0.22)}]
-        capbank_rect m2 [expr {$x - 0.2}] $pin_bottom [expr {$x + 0.2}] $gate_y
-        capbank_rect m1 [expr {$x - 1.28}] $vss_bottom [expr {$x - 0.78}] \
-            [expr {-($trim_width / 2.0 + 0.51)}]
-        capbank_pin therm$unit [expr {$unit + 5}] m2 [expr {$x - 0.2}] $pin_bottom \
-            [expr {$x + 0.2}] $pin_top
     }
 
     # Run the virtual-ground bus on metal3

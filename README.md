@@ -46,43 +46,44 @@ across the two summer nodes.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the run named beside it. "Run A" is
-`signoff run signoff/dabif.toml` on this tree, 2026-12-19, 20 minutes on 8 cores, which ended SIGNOFF OPEN. "Blocks" is `make blocks` on the
-same tree. Worst values are over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and
-fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
+The OTA core and the capacitor bank are drawn. Every bench of `signoff/dabif.toml` simulates the drawn OTA through
+its extraction with parallel fingers merged, and the drawn bank through Magic's extraction, while the other blocks
+are schematics with estimated wire loads. The figures below come from `signoff sim` runs of single benches on this
+tree on 2026-12-20, named in the last column, unless a row says otherwise. Worst values are over the corners tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| Loop stable, peak virtual-ground error | 50 mV or less | 6.0 mV | fast_hot | Run A |
-| First integrator peak swing, -6 dBFS | 0.5 V or less | 0.32 V | tt | Run A |
-| Second integrator peak swing, -6 dBFS | 0.5 V or less | 0.26 V | fast_hot | Run A |
-| In-band tone against the -6 dBFS input | 1 dB or less | 0.34 dB | slow_cold | Run A |
-| Same, 8 mismatch samples at tt | 1 dB or less | 0.52 dB | tt, sample 1 | Run A |
-| Enable to data valid, later of two phases of en | 3 us or less | 2.13 us | slow_cold | Run A |
-| Bias error when data valid rises | 2% or less | 0.0005% | fast_hot | Run A |
-| Bias 2 us after a 10 us supply ramp, en high | 2% or less | 1.5e-7 % | fast_hot | Run A |
-| OTA unity-gain frequency, 2 pF | 40 MHz or more | 95.8 MHz | tt | Run A |
-| OTA phase margin, 2 pF | 55 degrees or more | 59.1 degrees | fast_hot | Run A |
-| CMFB phase margin, 2 pF | 50 degrees or more | 61.3 degrees | fast_hot | Run A |
-| Notch, trim searched at 27 C and held | 3% or less | 2.69% (code 1) | slow_cold | Run A |
-| Same, 8 mismatch samples at tt | 3% or less | 0.78% | tt | Run A |
-| Active power at 1.2 V | 1.2 mW or less | 0.65 mW | tt | Run A |
-| Power-down current (stretch) | 2 uA or less | 1.6 uA | fast_hot | Run A |
+| OTA unity-gain frequency, 2 pF | 40 MHz or more | 109.9 MHz | tt | extracted, `ota` in `signoff/dabif_core.toml` |
+| OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
+| CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
+| Notch, trim searched at 27 C and held | 3% or less | 1.28% (code 14) | fast_hot | extracted, `notch` |
+| Active power at 1.2 V | 1.2 mW or less | 0.659 mW | tt | extracted, `power` |
+| CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 83.7 degrees | fast_hot | extracted, `cmfb_loaded` |
+| Summer node time constant (project row) | 30.4 ns to 45.6 ns | 32.3 ns to 43.7 ns | fast_hot, slow_cold | schematic, `summer` |
+| Loop rows, wake-up, start-up, notch with mismatch, power-down | | see below | | |
 | Model rows, logic bench, reset test, flow | | not built yet | | `signoff/pending` |
 
-| Block figure | Budget | Figure | Corner | Run |
+The loop rows, the wake-up and start-up rows, the 8-sample notch and loop rows and the power-down current with the
+drawn core were not run separately here. They are judged in the sign-off run that CI makes for this landing, and the
+figures are in its output. The loop with the drawn core takes more than 26 minutes of CPU a run, and the three runs
+started here were stopped by the 30-minute limit of `signoff sim` on a loaded machine, so the loop bench now has 60
+minutes. On the schematic of this loop (four-pole target, earlier OTA and bank), one run at fast_hot gave a
+virtual-ground error of 6.2 mV, integrator swings of 0.35 V and 0.27 V and a tone 0.38 dB from the input, and one
+run at slow_cold gave 5.4 mV, 0.34 V, 0.25 V and 0.47 dB.
+
+| Block figure | Budget | Figure | Corner | Source and run |
 |---|---|---|---|---|
-| Bitstream tone at -6 dBFS input | | -5.85 dBFS, SNDR 29 dB over 3 bins of a 256-cycle record | tt | Run A |
-| First integrator during reset | | 10.4 mV differential | slow_cold | Run A |
-| Comparator decision at 1 mV | 10 ns or less | 6.4 ns | slow_cold | Blocks |
-| Comparator offset, 3 sigma of 8 samples | 5 mV or less | 4.3 mV | tt | Blocks |
-| Capacitor-bank branch time constant | under 1 ns | 0.74 ns | slow_cold | Blocks |
-| Reset switch time constant, full bank | under 100 ns | 7.9 ns | slow_cold | Blocks |
-| Summer node time constant | 12 ns or less | 16.5 ns (18.0 at slow_cold) | tt | Blocks |
-| OTA supply current, loaded DC gain | 250 uA, 40 dB | 243.5 uA, 40.7 dB | tt | `signoff sim ... ota --corner tt` |
-| Bias current, ready after enable | 40 uA, 0.5 us | 35.3 uA, 0.12 us | tt | Blocks |
-| Notch trim code at 27 C | not at either end | 1, 8, 15 | slow_cold, tt, fast_hot | Run A |
-| IF input current in power-down | | 1.07 uA of leakage | fast_hot | Run A |
+| OTA phase margin with 30 fF on each fold node | 62 degrees or more | 62.9 degrees | fast_hot | schematic, a bench with those loads |
+| OTA supply current, loaded DC gain | 250 uA, 40 dB | 246.5 uA, 40.8 dB | tt | extracted, `ota` |
+| Comparator decision at 1 mV | 10 ns or less | 7.24 ns | slow_cold | schematic, `make blocks` |
+| Comparator offset, 3 sigma of 8 samples | 5 mV or less | 4.0 mV | tt | schematic, `make blocks` |
+| Capacitor-bank branch time constant | under 1 ns | 0.79 ns | slow_cold | extracted, `capbank` |
+| Reset switch time constant, full bank | under 100 ns | 8.0 ns | slow_cold | extracted, `capbank` |
+| Notch trim code at 27 C | not at either end | 1, 7, 14 | slow_cold, tt, fast_hot | extracted, `notch` |
+| Notch held at the crossed corners | 3% | 2.18% | ss, -40 C, 1.32 V | schematic, `doc/crossed_corners.md` |
+| Worst held notch for any process between the corners | 3% | 2.91% by analysis | ff, 85 C, 1.08 V | `signoff/pending` |
+| Coefficient match residual | | 5.3e-3 | | `make coefficients` |
 
 Every analog block is simulated as kit transistors. In the loop and wake-up benches the wake-up sequencer and trim
 decoder run as their synthesized gate netlist in Icarus, through ngspice's d_cosim. The power and power-down benches
@@ -91,8 +92,7 @@ simulate the same gate netlist as kit transistors, so their currents include the
 The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's
 SNDR row is judged on the model, which is not built yet.
 
-One loop run at tt (`make`, 288 cycles, about 36 us simulated) took 11 minutes 29 seconds of CPU on this machine in
-a `signoff sim` run during this work, against the 4-minute budget. This budget is open in `signoff/pending`.
+![Drawn OTA core (left) and capacitor bank (right)](doc/layout_core.png)
 
 ## Use
 
