@@ -223,4 +223,5 @@ at crossed corners and over longer records (L1 to L6).
      - A 1056-cycle loop run at slow_cold stopped with "timestep too small" after about 1018 cycles.
      - Moderate
      - The comparator's regenerative and latch nodes carry realistic wire loads, see ``doc/failures.md``.
-     - ``make long`` at each locked corner, recorded in ``doc/failures.md``.
+     - ``make long`` ran 1056 measured cycles to the end at each locked corner on the schematic, with the
+       virtual-ground error at 6.2 mV or less, recorded in ``doc/failures.md``.

@@ -58,14 +58,17 @@ tree on 2026-12-20, named in the last column, unless a row says otherwise. Worst
 | OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
 | CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
 | Notch, trim searched at 27 C and held | 3% or less | 1.28% (code 14) | fast_hot | extracted, `notch` |
+| Same, 8 mismatch samples at tt | 3% or less | 0.66% (code 7 in every sample) | tt | extracted, `notch` |
 | Active power at 1.2 V | 1.2 mW or less | 0.659 mW | tt | extracted, `power` |
+| Power-down current (stretch) | 2 uA or less | 1.67 uA | fast_hot | extracted, `powerdown` |
 | CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 83.7 degrees | fast_hot | extracted, `cmfb_loaded` |
 | Summer node time constant (project row) | 30.4 ns to 45.6 ns | 32.3 ns to 43.7 ns | fast_hot, slow_cold | schematic, `summer` |
-| Loop rows, wake-up, start-up, notch with mismatch, power-down | | see below | | |
+| Enable to data valid, later of two phases of en | 3 us or less | 2.00 us | tt | extracted, `wake` |
+| Loop rows, wake-up at the other corners, start-up | | see below | | |
 | Model rows, logic bench, reset test, flow | | not built yet | | `signoff/pending` |
 
-The loop rows, the wake-up and start-up rows, the 8-sample notch and loop rows and the power-down current with the
-drawn core were not run separately here. They are judged in the sign-off run that CI makes for this landing, and the
+The loop rows (also with mismatch), the wake-up rows at slow_cold and fast_hot and the start-up row with the drawn
+core were not run separately here. They are judged in the sign-off run that CI makes for this landing, and the
 figures are in its output. The loop with the drawn core takes more than 26 minutes of CPU a run, and the three runs
 started here were stopped by the 30-minute limit of `signoff sim` on a loaded machine, so the loop bench now has 60
 minutes. On the schematic of this loop (four-pole target, earlier OTA and bank), one run at fast_hot gave a

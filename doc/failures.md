@@ -86,7 +86,16 @@ tree now.
   regenerated, with 1 fF to 2 fF on each of those nodes. The regenerative and latch nodes now carry 3 fF to 6 fF of
   estimated wire load, which is what their routing will add once drawn. The 1.2 us case then runs through, and so
   does the whole 288-cycle slow_cold run (vg error 5.4 mV). The comparator keeps its budgets: 7.24 ns at 1 mV at
-  slow_cold, 4.0 mV offset (3 sigma of 8 samples) at tt.
+  slow_cold, 4.0 mV offset (3 sigma of 8 samples) at tt. The first landing's 1056-cycle slow_cold run, which stopped
+  after about 1018 cycles, fits the same cause, a rare metastable decision. With the larger loads, `make long` on
+  this tree (schematic of every block, 2026-12-20, about 80 minutes of CPU a corner) ran 1056 measured cycles to the
+  end at each locked corner:
+
+  | Corner | Trim code | Virtual-ground error | Integrator swings | Tone error, 1024 cycles |
+  |---|---|---|---|---|
+  | tt | 7 | 5.9 mV | 0.36 V, 0.26 V | 0.29 dB |
+  | slow_cold | 1 | 5.6 mV | 0.33 V, 0.24 V | 0.36 dB |
+  | fast_hot | 14 | 6.2 mV | 0.40 V, 0.28 V | 0.37 dB |
 - **CMFB loop opened with an inductor gave a wrong operating point.** Inside the loaded resonator the operating point
   needs ngspice's transient fallback, which treats a 1 GH break inductor as open, so the error amplifier's gate sat at
   16 mV and no crossover was found. The loop is now broken by a series AC source at the gate, which keeps the DC
