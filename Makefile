@@ -62,7 +62,7 @@ netlist: logic
 	cp build/logic/dabif_logic.sp circuit/dabif_logic.sp
 
 # Solve the loop coefficients with the summer time constant measured at tt
-coefficients: logic
+coefficients: logic extracted
 	signoff sim $(SIGNOFF_CONFIG) summer --corner tt --samples 0 --out build/coefficients | tee build/coefficients.log
 	tau=$$(sed -n 's/.*tau_ns=\([0-9.e+-]*\).*/\1/p' build/coefficients.log | head -1); \
 	  test -n "$$tau" || { echo "coefficients: the summer bench printed no tau_ns"; exit 1; }; \
@@ -73,7 +73,7 @@ test: logic extracted test-tools blocks signoff
 
 # Run the block benches that no row uses, at the corners where their budgets
 # bind
-blocks: logic
+blocks: logic extracted
 	signoff sim $(SIGNOFF_CONFIG) capbank --corner slow_cold --out build/blocks/capbank
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner slow_cold --out build/blocks/comparator_slow_cold
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner fast_hot --out build/blocks/comparator_fast_hot
@@ -86,12 +86,12 @@ test-tools:
 	tclsh tests/merge_fingers.test
 
 # Run each block's shortest bench at the crossed corners, outside CI
-crossed: logic
+crossed: logic extracted
 	tclsh benches/crossed.tcl
 
 # Run the loop for 1056 measured cycles at each corner, outside CI
 LONG_CONFIG := build/long/dabif_long.toml
-long: logic
+long: logic extracted
 	mkdir -p build/long
 	{ cat $(SIGNOFF_CONFIG); printf '\n[[bench]]\nname = "loop_long"\ncommand = "tclsh benches/loop.tcl 1056"\n'; \
 	  sed -n '/^name = "loop"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 180\n'; } > $(LONG_CONFIG)
