@@ -4,6 +4,11 @@ SIGNOFF_CONFIG := signoff/dabif.toml
 CORE_CONFIG    := signoff/dabif_core.toml
 MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE     ?= python3
+
+# Run three more jobs than cores, so that the eleven loop transients of the
+# sign-off run (three corners, eight mismatch samples) go at once on 8 cores
+# instead of in two waves of about 50 minutes each.
+SIGNOFF_JOBS   := $(shell echo $$(( $$(nproc) + 3 )))
 KIT_CELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -103,7 +108,7 @@ long: logic extracted
 # Print the open items even when sign-off fails
 signoff: logic extracted
 	status=0; signoff run $(CORE_CONFIG) || status=$$?; \
-	  signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	  signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_CONFIG) || status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
