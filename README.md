@@ -69,7 +69,7 @@ tree on 2026-12-20, named in the last column, unless a row says otherwise. Worst
 
 The loop rows (also with mismatch), the wake-up rows at slow_cold and fast_hot and the start-up row with the drawn
 core were not run separately here. They are judged in the sign-off run that CI makes for this landing, and the
-figures are in its output. The loop with the drawn core takes more than 46 minutes of CPU a run, and the three runs
+figures are in its output. The loop with the drawn core takes more than 55 minutes of CPU a run, and the three runs
 started here were stopped by the 30-minute limit of `signoff sim` on a loaded machine, so the loop bench now has 110
 minutes. On the schematic of this loop (four-pole target, earlier OTA and bank), one run at fast_hot gave a
 virtual-ground error of 6.2 mV, integrator swings of 0.35 V and 0.27 V and a tone 0.38 dB from the input, and one
