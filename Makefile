@@ -48,15 +48,16 @@ layout: build/layout/dabif_ota_core.gds build/layout/dabif_capbank.gds
 build/layout/dabif_ota_core.gds build/layout/dabif_capbank.gds &: layout/dabif_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dabif_core.tcl
 
-# Extract the drawn OTA and merge its parallel fingers for simulation
-extracted: build/layout/dabif_ota_core.merged.spice
+# Extract the drawn OTA, merge its parallel fingers and reduce its wiring for simulation
+extracted: build/layout/dabif_ota_core.reduced.spice
 
 # The extraction runs from a copy of the core configuration without the
-# extracted key, which names this very file.
-build/layout/dabif_ota_core.merged.spice: build/layout/dabif_ota_core.gds layout/merge_fingers.tcl
+# extracted key, which names the reduced netlist.
+build/layout/dabif_ota_core.reduced.spice: build/layout/dabif_ota_core.gds layout/merge_fingers.tcl layout/reduce_wiring.tcl
 	sed '/^extracted = /d' $(CORE_CONFIG) > build/layout/extract.toml
 	signoff extract build/layout/extract.toml dabif_ota_core
-	tclsh layout/merge_fingers.tcl build/extracted/dabif_ota_core.spice $@
+	tclsh layout/merge_fingers.tcl build/extracted/dabif_ota_core.spice build/layout/dabif_ota_core.merged.spice
+	tclsh layout/reduce_wiring.tcl vss 0.1e-15 build/layout/dabif_ota_core.merged.spice $@
 
 # Plot both drawn cells for the documentation
 plot: layout
@@ -89,6 +90,7 @@ test-tools:
 	tclsh tests/spectrum.test
 	tclsh tests/trim.test
 	tclsh tests/merge_fingers.test
+	tclsh tests/reduce_wiring.test
 
 # Run each block's shortest bench at the crossed corners, outside CI
 crossed: logic extracted

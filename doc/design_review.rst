@@ -133,7 +133,9 @@ at crossed corners and over longer records (L1 to L6).
      - Serious
      - The drawn OTA is simulated through the project's own capacitance-only extraction with identical parallel
        fingers merged into one instance with m (``layout/merge_fingers.tcl``, with its tests). The kit scales
-       mismatch by the whole area, m included.
+       mismatch by the whole area, m included. Couplings under 0.1 fF (459 of 909, 10.5 fF of 1774 fF) are moved to
+       ground at both ends (``layout/reduce_wiring.tcl``, with its tests), which made a loop run three times
+       shorter.
      - ``loop_runtime`` in ``signoff/pending`` and the duration that ``.ci/run`` prints.
    * - DR16
      - The CMFB is shown stable into 2 pF only, while each integrator output's common-mode load is about 0.4 pF.

@@ -47,9 +47,10 @@ across the two summer nodes.
 ## Results
 
 The OTA core and the capacitor bank are drawn. Every bench of `signoff/dabif.toml` simulates the drawn OTA through
-its extraction with parallel fingers merged, and the drawn bank through Magic's extraction, while the other blocks
-are schematics with estimated wire loads. The figures below come from `signoff sim` runs of single benches on this
-tree on 2026-12-20, named in the last column, unless a row says otherwise. Worst values are over the corners tt
+its extraction with parallel fingers merged and couplings under 0.1 fF moved to ground, and the drawn bank through
+Magic's extraction, while the other blocks are schematics with estimated wire loads. The figures below come from
+`signoff sim` runs of single benches on this tree on 2026-12-20, named in the last column, unless a row says
+otherwise. Worst values are over the corners tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Figure | Where | Source and run |
@@ -57,23 +58,24 @@ tree on 2026-12-20, named in the last column, unless a row says otherwise. Worst
 | OTA unity-gain frequency, 2 pF | 40 MHz or more | 109.9 MHz | tt | extracted, `ota` in `signoff/dabif_core.toml` |
 | OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
 | CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
-| Notch, trim searched at 27 C and held | 3% or less | 1.28% (code 14) | fast_hot | extracted, `notch` |
+| Notch, trim searched at 27 C and held | 3% or less | 1.29% (code 14) | fast_hot | extracted, `notch` |
 | Same, 8 mismatch samples at tt | 3% or less | 0.66% (code 7 in every sample) | tt | extracted, `notch` |
 | Active power at 1.2 V | 1.2 mW or less | 0.659 mW | tt | extracted, `power` |
 | Power-down current (stretch) | 2 uA or less | 1.67 uA | fast_hot | extracted, `powerdown` |
-| CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 83.7 degrees | fast_hot | extracted, `cmfb_loaded` |
+| CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 83.6 degrees | fast_hot | extracted, `cmfb_loaded` |
 | Summer node time constant (project row) | 30.4 ns to 45.6 ns | 32.3 ns to 43.7 ns | fast_hot, slow_cold | schematic, `summer` |
 | Enable to data valid, later of two phases of en | 3 us or less | 2.00 us | tt | extracted, `wake` |
-| Loop rows, wake-up at the other corners, start-up | | see below | | |
+| Loop, virtual-ground error | 50 mV or less | 5.64 mV | tt | extracted, `loop` |
+| Loop, integrator peak swings | 0.5 V or less | 0.350 V and 0.257 V | tt | extracted, `loop` |
+| Loop, tone against the input | within 1 dB | 0.25 dB | tt | extracted, `loop` |
+| Loop at the other corners and with mismatch, wake-up at the other corners, start-up | | see below | | |
 | Model rows, logic bench, reset test, flow | | not built yet | | `signoff/pending` |
 
-The loop rows (also with mismatch), the wake-up rows at slow_cold and fast_hot and the start-up row with the drawn
-core were not run separately here. They are judged in the sign-off run that CI makes for this landing, and the
-figures are in its output. The loop with the drawn core takes more than 55 minutes of CPU a run, and the three runs
-started here were stopped by the 30-minute limit of `signoff sim` on a loaded machine, so the loop bench now has 110
-minutes. On the schematic of this loop (four-pole target, earlier OTA and bank), one run at fast_hot gave a
-virtual-ground error of 6.2 mV, integrator swings of 0.35 V and 0.27 V and a tone 0.38 dB from the input, and one
-run at slow_cold gave 5.4 mV, 0.34 V, 0.25 V and 0.47 dB.
+The loop at slow_cold and fast_hot, its eight mismatch samples, the wake-up rows at slow_cold and fast_hot and the
+start-up row with the drawn core were not run separately here. They are judged in the sign-off run that CI makes for
+this landing, and the figures are in its output. One loop run with the drawn core takes 22 minutes of CPU (1417 s at
+tt with its trim search). On the schematic, 1056-cycle runs gave virtual-ground errors of 5.6 mV at slow_cold and
+6.2 mV at fast_hot, and tones 0.36 dB and 0.37 dB from the input (`make long`, recorded in `doc/failures.md`).
 
 | Block figure | Budget | Figure | Corner | Source and run |
 |---|---|---|---|---|
@@ -109,7 +111,7 @@ run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that ev
 | `make` | Runs the modulator once at the typical corner and prints its trim code, the loop figures, the bitstream's tone (`tone_dbfs`, `tone_error_db`) and in-band SNDR (`sndr_db`) |
 | `make test` | What CI runs: synthesizes the logic, draws and extracts the core, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, and prints `signoff/pending` |
 | `make layout` | Draws the OTA core and the capacitor bank into `build/layout/*.gds` and fails on any Magic DRC error |
-| `make extracted` | Extracts the drawn OTA and merges its parallel fingers into the netlist that the benches simulate |
+| `make extracted` | Extracts the drawn OTA, merges its parallel fingers and moves its couplings under 0.1 fF to ground, for the netlist that the benches simulate |
 | `make plot` | Writes `doc/layout_core.png` from the drawn cells |
 | `make coefficients` | Measures the summer's time constant at tt and prints the loop coefficients, resistor values, loads and the summer capacitor from the impulse-response match |
 | `make crossed` | Runs each block's shortest bench at six crossed corners (`doc/crossed_corners.md`) |
@@ -127,11 +129,11 @@ sample before its transient, so its code is never taken from a table.
 | Folder | Contents |
 |---|---|
 | `circuit/` | One block a file: leaf blocks (`dabif_ota_core`, `dabif_capbank`, `dabif_summer`, `dabif_comparator`, `dabif_dac`, `dabif_bias`) and their parents (`dabif_ota`, `dabif_integrator`, `dabif_resonator`, `dabif_clocking`, `dabif_modulator`), and the generated gate netlist |
-| `layout/` | Magic script of the drawn core, the finger merge for its extraction, and the layout plot |
+| `layout/` | Magic script of the drawn core, the finger merge and wiring reduction for its extraction, and the layout plot |
 | `benches/` | ngspice decks, the notch rig and search, the loop's command bench and spectrum post-processing, and the crossed-corner runner |
 | `rtl/` | Wake-up sequencer and trim decoder in SystemVerilog, the synthesis script and the gate-netlist writer |
 | `model/` | Coefficient solve |
 | `tools/` | Bitstream spectrum measurement and the trim search (Tcl) |
-| `tests/` | Tests of the Tcl procedures and the finger merge, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | Tests of the Tcl procedures, the finger merge and the wiring reduction, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the copies of the locked limits, and the list of open items |
 | `doc/` | Design-review table, failure notes, crossed-corner figures and the layout plot |

@@ -140,3 +140,12 @@ tree now.
 - **Loop with the drawn OTA too slow for sign-off.** The extracted OTA holds 200 devices and 909 capacitors, and a tt
   loop run was stopped at its 30-minute limit after 1773 s of CPU. The loop now simulates the project's own
   extraction with the 129 MOS fingers merged into 54 instances (``layout/merge_fingers.tcl``).
+- **Sign-off of the drawn core failed in CI.** The CI run of the first landing of the drawn core ended SIGNOFF FAIL on
+  spec after 6836 s. The part of its output that was kept names no failed row, and its loop runs could not be
+  repeated here in full. A tt loop deck with the merged netlist took 783 s of CPU for 60 clock cycles, so each of the
+  eleven loop runs needed about an hour of CPU. Half of the OTA's extracted couplings are below 0.1 fF (459 of 909,
+  10.5 fF of 1774 fF), and moving them to ground at both ends cut the same 60 cycles to 256 s. The OTA rows stayed
+  at 109.9 MHz, 64.9 degrees and 84.6 degrees, and the held notch went from 1.28% to 1.29% at fast_hot and stayed at
+  1.19% and 0.59% at slow_cold and tt. Joining the sense resistors' 60 bar segments into two devices
+  saved a further 15% but lumped the bars' distributed capacitance at their ends, which took 6 degrees off the CMFB
+  phase margin and 7 MHz off the unity-gain frequency, so the bars are kept as drawn.
