@@ -54,11 +54,46 @@ puts $handle ".include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/s
 puts $handle [join [lrange [split $body \n] 1 end] \n]
 close $handle
 
-# Run the transient at the corner's temperature
-puts "loop: running the transient"
-if {[catch {notch_rig::ngspice $deck} text]} {
-    puts stderr "loop: $text"
-    exit 1
+# Run the transient at the corner's temperature.
+# At the start of a rising clock edge ngspice at times cuts the time step to
+# its minimum and stops ("timestep too small"), in about one run of eleven.
+# Such a run is repeated with a looser voltage tolerance, then also with the
+# simulator's default relative tolerance; both stay far below the millivolts
+# measured here. Any other failure, or a stop on the last tolerances, fails.
+set tolerances [list {} {vntol=1e-5} {vntol=1e-5 reltol=1e-3}]
+foreach options $tolerances {
+    set attempt $deck
+    if {$options ne ""} {
+        set attempt [file join $env(SIGNOFF_DIR) "loop_[string map {= _ " " _} $options].sp"]
+        set handle [open $deck]
+        set body [read $handle]
+        close $handle
+        if {![regsub -line {^\.option xtrtol=7$} $body ".option xtrtol=7\n.option $options" body]} {
+            puts stderr "loop: the deck has no '.option xtrtol=7' line to add tolerances to"
+            exit 1
+        }
+        set handle [open $attempt w]
+        puts -nonewline $handle $body
+        close $handle
+        puts "loop: running the transient again with [string map {= " "} $options]"
+    } else {
+        puts "loop: running the transient"
+    }
+    if {![catch {notch_rig::ngspice $attempt} text]} {
+        break
+    }
+    set log [file rootname $attempt].log
+    set stopped ""
+    if {[file exists $log]} {
+        set handle [open $log]
+        regexp {Timestep too small; time = (\S+),} [read $handle] -> stopped
+        close $handle
+    }
+    if {![string is double -strict $stopped] || $options eq [lindex $tolerances end]} {
+        puts stderr "loop: $text"
+        exit 1
+    }
+    puts "loop: the transient stopped with 'timestep too small' at [format %.4f [expr {$stopped * 1e6}]] us"
 }
 
 # Report the deck's figures, each of which must have been measured

@@ -65,17 +65,22 @@ otherwise. Worst values are over the corners tt
 | CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 83.6 degrees | fast_hot | extracted, `cmfb_loaded` |
 | Summer node time constant (project row) | 30.4 ns to 45.6 ns | 32.3 ns to 43.7 ns | fast_hot, slow_cold | schematic, `summer` |
 | Enable to data valid, later of two phases of en | 3 us or less | 2.00 us | tt | extracted, `wake` |
-| Loop, virtual-ground error | 50 mV or less | 5.64 mV | tt | extracted, `loop` |
-| Loop, integrator peak swings | 0.5 V or less | 0.350 V and 0.257 V | tt | extracted, `loop` |
-| Loop, tone against the input | within 1 dB | 0.25 dB | tt | extracted, `loop` |
-| Loop at the other corners and with mismatch, wake-up at the other corners, start-up | | see below | | |
+| Loop, virtual-ground error | 50 mV or less | 6.22 mV | fast_hot | extracted, `loop` |
+| Loop, integrator peak swings | 0.5 V or less | 0.403 V and 0.281 V | fast_hot | extracted, `loop` |
+| Loop, tone against the input | within 1 dB | 0.358 dB | slow_cold | extracted, `loop` |
+| Loop with mismatch | | see below | | |
+| Enable to data valid at the other corners | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
+| Bias settled at start-up | 2% or less | under 1e-6 % | every corner | extracted, `startup` |
 | Model rows, logic bench, reset test, flow | | not built yet | | `signoff/pending` |
 
-The loop at slow_cold and fast_hot, its eight mismatch samples, the wake-up rows at slow_cold and fast_hot and the
-start-up row with the drawn core were not run separately here. They are judged in the sign-off run that CI makes for
-this landing, and the figures are in its output. One loop run with the drawn core takes 22 minutes of CPU (1417 s at
-tt with its trim search). On the schematic, 1056-cycle runs gave virtual-ground errors of 5.6 mV at slow_cold and
-6.2 mV at fast_hot, and tones 0.36 dB and 0.37 dB from the input (`make long`, recorded in `doc/failures.md`).
+The loop at tt gave 5.64 mV, 0.350 V and 0.257 V, and 0.25 dB. Its eight mismatch samples at tt were run here
+once, before the bench repeated stopped runs. Seven gave tone errors of 0.23 dB to 0.49 dB (sample 8) and
+virtual-ground errors of 5.7 mV to 6.0 mV, and sample 2 stopped with "timestep too small" (`doc/failures.md`), so the
+mismatch row is judged only in the sign-off run that CI makes for this landing. One loop run with the drawn core
+takes 22 minutes of CPU (1417 s at tt with its trim search). A run that ngspice stops with "timestep too small" is
+repeated with looser solver tolerances, and the bench prints each stop. On the schematic, 1056-cycle runs gave
+virtual-ground errors of 5.6 mV at slow_cold and 6.2 mV at fast_hot, and tones 0.36 dB and 0.37 dB from the input
+(`make long`, recorded in `doc/failures.md`).
 
 | Block figure | Budget | Figure | Corner | Source and run |
 |---|---|---|---|---|

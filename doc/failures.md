@@ -148,4 +148,17 @@ tree now.
   at 109.9 MHz, 64.9 degrees and 84.6 degrees, and the held notch went from 1.28% to 1.29% at fast_hot and stayed at
   1.19% and 0.59% at slow_cold and tt. Joining the sense resistors' 60 bar segments into two devices
   saved a further 15% but lumped the bars' distributed capacitance at their ends, which took 6 degrees off the CMFB
-  phase margin and 7 MHz off the unity-gain frequency, so the bars are kept as drawn.
+  phase margin and 7 MHz off the unity-gain frequency, so the bars are kept as drawn. With the faster netlist, the
+  tt, slow_cold and fast_hot runs met every loop row here, but mismatch sample 2 at tt stopped (next entry), which
+  the CI run may have met as well.
+- **Loop runs stopped with "timestep too small" at the start of a rising clock edge.** Mismatch sample 2 at tt
+  stopped at 6.4375 us (51.5 clock periods), with the time step cut to its minimum of 2.5e-20 s and "cause
+  unrecorded", in a run of this tree with the drawn core, and the same deck stopped at the same point when run alone.
+  With the logic as kit transistors instead of Icarus the deck stopped in the same way at another rising edge, so the
+  co-simulation is not the cause. A tanh-shaped clock without breakpoints made it worse (six runs of eleven stopped,
+  away from the edges). On the failing deck, cut to 60 cycles, more Newton iterations (itl4 40 and 100) did not help,
+  while vntol of 10 uV, reltol of 1e-3, or both, ran through. The loop bench now repeats a run that stops this way,
+  first with vntol at 10 uV and then also with reltol at 1e-3, and prints each stop. Any other failure, or a stop on
+  the last tolerances, still fails the bench. The stops at slow_cold in the entry on the comparator loads above fell
+  at 7.31 us and 1.19 us, which are rising-edge starts (58.5 and 9.5 periods) within the printed digits, so they may
+  have had this cause rather than a late comparator decision. The comparator loads stay as estimated wiring.
