@@ -224,6 +224,9 @@ at crossed corners and over longer records (L1 to L6).
    * - L6
      - A 1056-cycle loop run at slow_cold stopped with "timestep too small" after about 1018 cycles.
      - Moderate
-     - The comparator's regenerative and latch nodes carry realistic wire loads, see ``doc/failures.md``.
+     - The comparator's regenerative and latch nodes carry realistic wire loads. The stops fall at the start of
+       rising clock edges, and one came back with the drawn core in a mismatch sample, so the loop bench repeats a
+       run that ngspice stops this way with looser solver tolerances and prints each stop (``doc/failures.md``).
      - ``make long`` ran 1056 measured cycles to the end at each locked corner on the schematic, with the
-       virtual-ground error at 6.2 mV or less, recorded in ``doc/failures.md``.
+       virtual-ground error at 6.2 mV or less, recorded in ``doc/failures.md``. The repeat's tolerances were
+       tried on the failing deck cut to 60 cycles, and the repeat itself with a stand-in for ngspice.

@@ -68,17 +68,18 @@ otherwise. Worst values are over the corners tt
 | Loop, virtual-ground error | 50 mV or less | 6.22 mV | fast_hot | extracted, `loop` |
 | Loop, integrator peak swings | 0.5 V or less | 0.403 V and 0.281 V | fast_hot | extracted, `loop` |
 | Loop, tone against the input | within 1 dB | 0.358 dB | slow_cold | extracted, `loop` |
-| Loop with mismatch | | see below | | |
+| Loop tone, 8 mismatch samples at tt | within 1 dB | 0.49 dB (sample 8) | tt | extracted, `loop`, CI run below |
 | Enable to data valid at the other corners | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
 | Bias settled at start-up | 2% or less | under 1e-6 % | every corner | extracted, `startup` |
 | Model rows, logic bench, reset test, flow | | not built yet | | `signoff/pending` |
 
-The loop at tt gave 5.64 mV, 0.350 V and 0.257 V, and 0.25 dB. Its eight mismatch samples at tt were run here
-once, before the bench repeated stopped runs. Seven gave tone errors of 0.23 dB to 0.49 dB (sample 8) and
-virtual-ground errors of 5.7 mV to 6.0 mV, and sample 2 stopped with "timestep too small" (`doc/failures.md`), so the
-mismatch row is judged only in the sign-off run that CI makes for this landing. One loop run with the drawn core
-takes 22 minutes of CPU (1417 s at tt with its trim search). A run that ngspice stops with "timestep too small" is
-repeated with looser solver tolerances, and the bench prints each stop. On the schematic, 1056-cycle runs gave
+The loop at tt gave 5.64 mV, 0.350 V and 0.257 V, and 0.25 dB. The mismatch row comes from `.ci/run` on a clean
+clone of commit 38f3c21 (2026-12-20, 3604 s on 8 cores, SIGNOFF OPEN with only the rows of `signoff/pending` open),
+whose other loop, OTA, notch, wake and power figures equal those of the single runs above. Its eight samples gave tone
+errors of 0.13 dB to 0.49 dB and virtual-ground errors of 5.7 mV to 6.0 mV. Sample 2 stopped with "timestep too
+small" at 6.4375 us and ran through when repeated with vntol at 10 uV (0.13 dB, 5.99 mV), because a run that ngspice
+stops this way is repeated with looser solver tolerances and the bench prints each stop (`doc/failures.md`). One loop
+run with the drawn core takes 22 minutes of CPU (1417 s at tt with its trim search). On the schematic, 1056-cycle runs gave
 virtual-ground errors of 5.6 mV at slow_cold and 6.2 mV at fast_hot, and tones 0.36 dB and 0.37 dB from the input
 (`make long`, recorded in `doc/failures.md`).
 
