@@ -24,6 +24,12 @@ proc value {text} {
     error "unreadable value '$text'"
 }
 
+# Add a capacitance to a pair of nets
+proc accumulate {name pair farads} {
+    upvar $name table
+    dict set table $pair [expr {([dict exists $table $pair] ? [dict get $table $pair] : 0.0) + $farads}]
+}
+
 # Read the netlist with continuation lines joined
 set handle [open $input_path]
 set text [string map {"\n+" " "} [read $handle]]
@@ -75,8 +81,7 @@ if {[llength $ports] == 0 || [llength $tail] == 0} {
 set parallel [dict create]
 foreach capacitor $capacitors {
     lassign $capacitor one other farads
-    set pair [lsort [list $one $other]]
-    dict set parallel $pair [expr {([dict exists $parallel $pair] ? [dict get $parallel $pair] : 0.0) + $farads}]
+    accumulate parallel [lsort [list $one $other]] $farads
 }
 
 # Move small couplings to ground at both ends.
@@ -98,7 +103,7 @@ dict for {pair farads} $parallel {
         set pairs [list $pair]
     }
     foreach pair $pairs {
-        dict set total $pair [expr {([dict exists $total $pair] ? [dict get $total $pair] : 0.0) + $farads}]
+        accumulate total $pair $farads
     }
 }
 

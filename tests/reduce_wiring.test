@@ -29,6 +29,17 @@ proc femtofarads {text one other} {
     format %.4g $sum
 }
 
+# Total capacitance on one net, in F
+proc net_farads {text net} {
+    set sum 0.0
+    foreach {- one other farads} [regexp -all -inline -line {^C\S+ (\S+) (\S+) (\S+)$} $text] {
+        if {$net in [list $one $other]} {
+            set sum [expr {$sum + $farads}]
+        }
+    }
+    return $sum
+}
+
 set case [file join $here cases wiring.spice]
 
 # Devices
@@ -73,19 +84,7 @@ test total-kept {every net keeps its total capacitance} -body {
     set after [reduced $case]
     set sums {}
     foreach net {a b t g n2} {
-        set total_before 0.0
-        set total_after 0.0
-        foreach {- one other farads} [regexp -all -inline -line {^C\S+ (\S+) (\S+) (\S+)$} $before] {
-            if {$net in [list $one $other]} {
-                set total_before [expr {$total_before + $farads}]
-            }
-        }
-        foreach {- one other farads} [regexp -all -inline -line {^C\S+ (\S+) (\S+) (\S+)$} $after] {
-            if {$net in [list $one $other]} {
-                set total_after [expr {$total_after + $farads}]
-            }
-        }
-        lappend sums [expr {abs($total_before - $total_after) < 1e-21}]
+        lappend sums [expr {abs([net_farads $before $net] - [net_farads $after $net]) < 1e-21}]
     }
     set sums
 } -result {1 1 1 1 1}
