@@ -159,6 +159,224 @@ test sample-no-clock {a flat clock is refused} -body {
     spectrum::sample $times [lmap level $clock {expr {0.0}}] $bits 0.6
 } -returnCodes error -match glob -result "*fewer than two rising edges*"
 
+# Windowed FFT of long records
+# Bins are 488.28 Hz apart at 16384 samples, so 1.0054 MHz sits 0.06 bin off
+# the centre of bin 2059 and 1.0056152 MHz exactly half a bin off it.
+set long 16384
+set windows {hann blackman-harris}
+
+# Build a sum of sines at any frequency: {hertz amplitude phase} ...
+proc sines {count components} {
+    global pi fs
+    set stream {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value 0.0
+        foreach {hertz amplitude phase} $components {
+            set value [expr {$value + $amplitude * sin(2.0 * $pi * $hertz * $n / $fs + $phase)}]
+        }
+        lappend stream $value
+    }
+    return $stream
+}
+
+set near_centre [sines $long {1.0054e6 0.5 0.3}]
+set half_bin [sines $long {1.005615234375e6 0.5 1.2}]
+set quarter_scale [sines $long {1.0054e6 0.25 0.3}]
+set two_tones [sines $long {1.0054e6 0.5 0.3 0.9713e6 0.005 2.1}]
+
+# The transform against a plain DFT, for even and odd counts of radix-2 passes
+test fft-matches-dft {the FFT matches a plain DFT at 1 to 64 points} -body {
+    set worst 0.0
+    foreach size {1 2 4 8 16 32 64} {
+        set real {}
+        set imaginary {}
+        for {set n 0} {$n < $size} {incr n} {
+            lappend real [expr {sin(1.7 * $n + 0.2)}]
+            lappend imaginary [expr {cos(0.3 * $n * $n)}]
+        }
+        lassign [spectrum::plan $size] order stages last
+        lassign [spectrum::fft [lmap index $order {lindex $real $index}] \
+            [lmap index $order {lindex $imaginary $index}] $stages $last] fast_real fast_imaginary
+        for {set k 0} {$k < $size} {incr k} {
+            set sum_real 0.0
+            set sum_imaginary 0.0
+            for {set n 0} {$n < $size} {incr n} {
+                set angle [expr {-2.0 * $pi * $k * $n / $size}]
+                set x [lindex $real $n]
+                set y [lindex $imaginary $n]
+                set sum_real [expr {$sum_real + $x * cos($angle) - $y * sin($angle)}]
+                set sum_imaginary [expr {$sum_imaginary + $x * sin($angle) + $y * cos($angle)}]
+            }
+            set worst [expr {max($worst, abs($sum_real - [lindex $fast_real $k]),
+                abs($sum_imaginary - [lindex $fast_imaginary $k]))}]
+        }
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+# Known amplitudes off the bin centre
+foreach window $windows {
+    test windowed-near-centre-$window "0.5 at 1.0054 MHz reads -6.02 dBFS ($window)" -body {
+        set result [spectrum::windowed $near_centre $fs $low $high -window $window]
+        list [near [dict get $result tone_dbfs] -6.0206 0.1] [dict get $result tone_hz] [dict get $result bins]
+    } -result {1 1005371.09375 205}
+
+    test windowed-half-bin-$window "a tone half a bin off the centre reads -6.02 dBFS ($window)" -body {
+        set result [spectrum::windowed $half_bin $fs $low $high -window $window]
+        near [dict get $result tone_dbfs] -6.0206 0.1
+    } -result 1
+
+    test windowed-half-scale-$window "halving the amplitude costs 6.02 dB, not 3 or 12 ($window)" -body {
+        set full [dict get [spectrum::windowed $near_centre $fs $low $high -window $window] tone_dbfs]
+        set half [dict get [spectrum::windowed $quarter_scale $fs $low $high -window $window] tone_dbfs]
+        list [near [expr {$full - $half}] 6.0206 0.01] [near $half -12.0412 0.1]
+    } -result {1 1}
+}
+
+test windowed-narrow-exclusion {a half-bin tone counted on its peak bin alone reads 3.2 dB low} -body {
+    set result [spectrum::windowed $half_bin $fs $low $high -window hann -tone_bins 0]
+    near [dict get $result tone_dbfs] [expr {-6.0206 - 3.18}] 0.05
+} -result 1
+
+test windowed-band-edge {a tone near the band edge keeps the power it spreads outside the band} -body {
+    set result [spectrum::windowed [sines $long {0.9502e6 0.5 0.0}] $fs $low $high]
+    near [dict get $result tone_dbfs] -6.0206 0.1
+} -result 1
+
+test windowed-square-at-fs-over-8 {a period-8 one-bit square reads 2.32 dBFS at 1 MHz} -body {
+    set stream {}
+    for {set n 0} {$n < $long} {incr n} {
+        lappend stream [expr {($n % 8) < 4 ? 1 : -1}]
+    }
+    set result [spectrum::windowed $stream $fs $low $high -window blackman-harris]
+    list [near [dict get $result tone_dbfs] 2.3226 0.01] [dict get $result tone_hz]
+} -result {1 1000000.0}
+
+test windowed-agrees-with-measure {a coherent tone reads the same as the rectangular DFT} -body {
+    set stream [tones 1024 {129 0.5 0.3 125 0.02 0.0}]
+    set rectangular [spectrum::measure $stream $fs $low $high]
+    set windowed [spectrum::windowed $stream $fs $low $high -tone_bins 1]
+    list [near [dict get $windowed tone_dbfs] [dict get $rectangular tone_dbfs] 0.001] \
+        [near [dict get $windowed sndr_db] [dict get $rectangular sndr_db] 0.001] \
+        [expr {[dict get $windowed tone_hz] == [dict get $rectangular tone_hz]}]
+} -result {1 1 1}
+
+# Known SNDR, tone over noise
+foreach {window tolerance} {hann 0.05 blackman-harris 0.01} {
+    test windowed-sndr-forty-db-$window "a second tone 40 dB down reads SNDR +40 dB ($window)" -body {
+        set result [spectrum::windowed $two_tones $fs $low $high -window $window]
+        list [near [dict get $result sndr_db] 40.0 $tolerance] [near [dict get $result tone_dbfs] -6.0206 0.1]
+    } -result {1 1}
+}
+
+test windowed-sign-does-not-matter {a negated stream reads the same tone and SNDR} -body {
+    set negated [lmap value $two_tones {expr {-$value}}]
+    set result [spectrum::windowed $two_tones $fs $low $high]
+    set inverted [spectrum::windowed $negated $fs $low $high]
+    list [near [dict get $inverted tone_dbfs] [dict get $result tone_dbfs] 1e-9] \
+        [near [dict get $inverted sndr_db] [dict get $result sndr_db] 1e-9]
+} -result {1 1}
+
+test windowed-out-of-band-ignored {a large tone outside the band leaves SNDR alone} -body {
+    set stream [sines $long {1.0054e6 0.5 0.3 0.9713e6 0.005 2.1 2.5e6 0.9 0.0}]
+    set result [spectrum::windowed $stream $fs $low $high -window blackman-harris]
+    near [dict get $result sndr_db] 40.0 0.01
+} -result 1
+
+# Picking the tone, both orders
+test windowed-larger-tone-first {the larger of two in-band tones is the tone} -body {
+    set result [spectrum::windowed [sines $long {0.98e6 0.5 0.0 1.02e6 0.1 0.4}] $fs $low $high]
+    list [near [dict get $result tone_hz] 0.98e6 245] [near [dict get $result sndr_db] 13.979 0.01]
+} -result {1 1}
+
+test windowed-larger-tone-second {the same with the order swapped} -body {
+    set result [spectrum::windowed [sines $long {0.98e6 0.1 0.0 1.02e6 0.5 0.4}] $fs $low $high]
+    list [near [dict get $result tone_hz] 1.02e6 245] [near [dict get $result sndr_db] 13.979 0.01]
+} -result {1 1}
+
+# Bad input must fail
+test windowed-empty-stream {an empty stream is refused} -body {
+    spectrum::windowed {} $fs $low $high
+} -returnCodes error -match glob -result "*at least 16*"
+
+test windowed-garbled-sample {a sample that is not a number is refused} -body {
+    set stream $near_centre
+    lset stream 17 x1
+    spectrum::windowed $stream $fs $low $high
+} -returnCodes error -match glob -result "*a sample is not a number: 'x1'"
+
+test windowed-nan-sample {a NaN sample is refused} -body {
+    set stream $near_centre
+    lset stream 3 NaN
+    spectrum::windowed $stream $fs $low $high
+} -returnCodes error -match glob -result "*a sample is not a number: 'NaN'"
+
+test windowed-infinite-sample {an infinite sample is refused} -body {
+    set stream $near_centre
+    lset stream 100 -Inf
+    spectrum::windowed $stream $fs $low $high
+} -returnCodes error -match glob -result "*a sample is not a number: '-Inf'"
+
+test windowed-not-power-of-2 {a record of 12000 samples is refused} -body {
+    spectrum::windowed [lrange $near_centre 0 11999] $fs $low $high
+} -returnCodes error -match glob -result "*12000 samples, the FFT needs a power of 2"
+
+test windowed-one-sample-short {a record one sample short of 16384 is refused} -body {
+    spectrum::windowed [lrange $near_centre 1 end] $fs $low $high
+} -returnCodes error -match glob -result "*power of 2"
+
+test windowed-garbled-fs {an fs that is not a number is refused} -body {
+    spectrum::windowed $near_centre 8e6x $low $high
+} -returnCodes error -match glob -result "*fs is not a number*"
+
+test windowed-zero-fs {fs of zero is refused} -body {
+    spectrum::windowed $near_centre 0 $low $high
+} -returnCodes error -match glob -result "*fs must be positive*"
+
+test windowed-band-above-nyquist {a band past fs/2 is refused} -body {
+    spectrum::windowed $near_centre $fs 3.9e6 4.1e6
+} -returnCodes error -match glob -result "*within 0 to fs/2*"
+
+test windowed-band-below-zero {a band below 0 Hz is refused} -body {
+    spectrum::windowed $near_centre $fs -0.05e6 0.05e6
+} -returnCodes error -match glob -result "*within 0 to fs/2*"
+
+test windowed-band-reversed {a band given upper edge first is refused} -body {
+    spectrum::windowed $near_centre $fs $high $low
+} -returnCodes error -match glob -result "*within 0 to fs/2*"
+
+test windowed-band-too-narrow {a band with fewer bins than the tone needs is refused} -body {
+    spectrum::windowed $near_centre $fs 1.0e6 1.004e6
+} -returnCodes error -match glob -result "*the band holds 9 bins, at least 10 are needed*"
+
+test windowed-short-record {a band of 100 kHz at 256 samples is refused} -body {
+    spectrum::windowed [tones $count {33 0.5 0.3}] $fs $low $high
+} -returnCodes error -match glob -result "*the band holds 3 bins, at least 10 are needed*"
+
+test windowed-unknown-window {an unknown window is refused} -body {
+    spectrum::windowed $near_centre $fs $low $high -window kaiser
+} -returnCodes error -match glob -result "*window 'kaiser' is not one of*"
+
+test windowed-negative-tone-bins {a negative tone width is refused} -body {
+    spectrum::windowed $near_centre $fs $low $high -tone_bins -1
+} -returnCodes error -match glob -result "*tone_bins must be a whole number*"
+
+test windowed-fractional-tone-bins {a fractional tone width is refused} -body {
+    spectrum::windowed $near_centre $fs $low $high -tone_bins 2.5
+} -returnCodes error -match glob -result "*tone_bins must be a whole number*"
+
+test windowed-option-without-value {an option without its value is refused} -body {
+    spectrum::windowed $near_centre $fs $low $high -window
+} -returnCodes error -match glob -result "*-window has no value*"
+
+test windowed-unknown-option {an unknown option is refused} -body {
+    spectrum::windowed $near_centre $fs $low $high -overlap 0.5
+} -returnCodes error -match glob -result "*unknown option '-overlap'*"
+
+test windowed-silent-band {a record with nothing in the band is refused} -body {
+    spectrum::windowed [lrepeat $long 0.0] $fs $low $high
+} -returnCodes error -match glob -result "*holds no signal*"
+
 # Report the tally in the plain form
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -1,7 +1,17 @@
 # Bitstream spectrum measurement
 
 namespace eval spectrum {
-    namespace export measure sample
+    namespace export measure sample windowed
+
+    # Define the windows as cosine series and their default tone widths
+    variable windows {
+        hann            {0.5 0.5}
+        blackman-harris {0.35875 0.48829 0.14128 0.01168}
+    }
+    variable default_tone_bins {
+        hann            4
+        blackman-harris 4
+    }
 }
 
 # Check that a value is a finite number
@@ -11,6 +21,27 @@ proc spectrum::number {value what} {
         error "spectrum: $what is not a number: '$value'"
     }
     return $value
+}
+
+# Bins of a record inside a band, DC and Nyquist aside
+proc spectrum::band {fs low high count} {
+    foreach {value what} [list $fs "fs" $low "the band's lower edge" $high "the band's upper edge"] {
+        number $value $what
+    }
+    if {$fs <= 0} {
+        error "spectrum: fs must be positive"
+    }
+    if {$low < 0 || $high <= $low || $high > $fs / 2.0} {
+        error "spectrum: the band $low to $high Hz must lie within 0 to fs/2"
+    }
+    set resolution [expr {double($fs) / $count}]
+    set bins {}
+    for {set bin [expr {int(ceil($low / $resolution))}]} {$bin * $resolution <= $high} {incr bin} {
+        if {$bin > 0 && 2 * $bin < $count} {
+            lappend bins $bin
+        }
+    }
+    return $bins
 }
 
 # Tone and in-band SNDR of a coherently sampled stream.
@@ -25,24 +56,8 @@ proc spectrum::measure {stream fs low high} {
     foreach value $stream {
         number $value "a sample"
     }
-    foreach {value what} [list $fs "fs" $low "the band's lower edge" $high "the band's upper edge"] {
-        number $value $what
-    }
-    if {$fs <= 0} {
-        error "spectrum: fs must be positive"
-    }
-    if {$low < 0 || $high <= $low || $high > $fs / 2.0} {
-        error "spectrum: the band $low to $high Hz must lie within 0 to fs/2"
-    }
-
-    # List the bins inside the band, DC and Nyquist aside
+    set bins [band $fs $low $high $count]
     set resolution [expr {double($fs) / $count}]
-    set bins {}
-    for {set bin [expr {int(ceil($low / $resolution))}]} {$bin * $resolution <= $high} {incr bin} {
-        if {$bin > 0 && 2 * $bin < $count} {
-            lappend bins $bin
-        }
-    }
     if {[llength $bins] < 2} {
         error "spectrum: the band holds [llength $bins] bins, at least 2 are needed (use a longer record)"
     }
@@ -86,6 +101,30 @@ proc spectrum::measure {stream fs low high} {
         tone_hz   [expr {[lindex $bins $tone_index] * $resolution}] \
         sndr_db   [expr {10.0 * log10($tone / max($noise, $floor))}] \
         bins      [llength $bins]]
+}
+
+# Read two signals that ngspice's wrdata wrote, each with its time column
+proc spectrum::wrdata {path} {
+    if {![file exists $path]} {
+        error "spectrum: $path is missing"
+    }
+    set times {}
+    set first {}
+    set second {}
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 4} {
+            close $handle
+            error "spectrum: unreadable line in $path: $line"
+        }
+        lassign $line time a - b
+        lappend times $time
+        lappend first $a
+        lappend second $b
+    }
+    close $handle
+    list $times $first $second
 }
 
 # Read a stream off simulated waveforms, one value per rising clock edge.
@@ -134,4 +173,315 @@ proc spectrum::sample {times clock bits threshold} {
         lappend stream [expr {[lindex $bits $index] >= $threshold ? 1 : -1}]
     }
     return $stream
+}
+
+# Periodic window of a given length, with its sum of squares
+proc spectrum::window {name count} {
+    variable windows
+    variable cache
+    if {[info exists cache(window,$name,$count)]} {
+        return $cache(window,$name,$count)
+    }
+    set coefficients [dict get $windows $name]
+    set step [expr {2.0 * acos(-1) / $count}]
+
+    # Sum the series over the first half and mirror it
+    set indices {}
+    for {set n 0} {2 * $n <= $count} {incr n} {
+        lappend indices $n
+    }
+    set weights [lrepeat [llength $indices] 0.0]
+    set order 0
+    foreach coefficient $coefficients {
+        set term [expr {$order % 2 ? -$coefficient : $coefficient}]
+        set weights [lmap weight $weights n $indices {
+            expr {$weight + $term * cos($order * $step * $n)}
+        }]
+        incr order
+    }
+    lappend weights {*}[lreverse [lrange $weights 1 end-1]]
+
+    set squares 0.0
+    foreach weight $weights {
+        set squares [expr {$squares + $weight * $weight}]
+    }
+    set cache(window,$name,$count) [list $weights $squares]
+}
+
+# Bit-reversed order and twiddles of a complex transform
+proc spectrum::plan {size} {
+    variable cache
+    if {[info exists cache(plan,$size)]} {
+        return $cache(plan,$size)
+    }
+    set order {0}
+    set passes 0
+    for {set length 1} {$length < $size} {incr length $length} {
+        set order [concat [lmap index $order {expr {2 * $index}}] \
+            [lmap index $order {expr {2 * $index + 1}}]]
+        incr passes
+    }
+
+    # Store the twiddles of the radix-4 passes after the first
+    set pi [expr {acos(-1)}]
+    set stages {}
+    for {set quarter 4} {4 * $quarter <= $size} {set quarter [expr {4 * $quarter}]} {
+        set twiddles {}
+        for {set k 0} {$k < $quarter} {incr k} {
+            set angle [expr {-2.0 * $pi * $k / (4 * $quarter)}]
+            lappend twiddles [expr {cos($angle)}] [expr {sin($angle)}] \
+                [expr {cos(2 * $angle)}] [expr {sin(2 * $angle)}] \
+                [expr {cos(3 * $angle)}] [expr {sin(3 * $angle)}]
+        }
+        lappend stages $quarter $twiddles
+    }
+
+    # Finish with one radix-2 pass when the number of passes is odd
+    set last {}
+    if {$passes % 2} {
+        for {set k 0} {$k < $size / 2} {incr k} {
+            set angle [expr {-2.0 * $pi * $k / $size}]
+            lappend last [expr {cos($angle)}] [expr {sin($angle)}]
+        }
+    }
+    set cache(plan,$size) [list $order $stages $last]
+}
+
+# Radix-2 decimation in time over flat lists of real and imaginary parts given
+# in bit-reversed order. Pairs of radix-2 passes run as one radix-4 pass, which
+# halves the list traffic, so a radix-2 pass is left only for an odd count.
+proc spectrum::fft {real imaginary stages last} {
+    set size [llength $real]
+
+    # Combine sets of four without twiddles
+    if {$size >= 4} {
+        set new_real {}
+        set new_imaginary {}
+        foreach {ar br cr dr} $real {ai bi ci di} $imaginary {
+            set t0r [expr {$ar + $br}]
+            set t0i [expr {$ai + $bi}]
+            set t1r [expr {$ar - $br}]
+            set t1i [expr {$ai - $bi}]
+            set t2r [expr {$cr + $dr}]
+            set t2i [expr {$ci + $di}]
+            set t3r [expr {$cr - $dr}]
+            set t3i [expr {$ci - $di}]
+            lappend new_real [expr {$t0r + $t2r}] [expr {$t1r + $t3i}] \
+                [expr {$t0r - $t2r}] [expr {$t1r - $t3i}]
+            lappend new_imaginary [expr {$t0i + $t2i}] [expr {$t1i - $t3r}] \
+                [expr {$t0i - $t2i}] [expr {$t1i + $t3r}]
+        }
+        set real $new_real
+        set imaginary $new_imaginary
+    }
+
+    # Run the radix-4 passes
+    foreach {quarter twiddles} $stages {
+        set new_real {}
+        set new_imaginary {}
+        set span [expr {4 * $quarter}]
+        for {set start 0} {$start < $size} {incr start $span} {
+            set b [expr {$start + $quarter}]
+            set c [expr {$b + $quarter}]
+            set d [expr {$c + $quarter}]
+            set end [expr {$d + $quarter - 1}]
+            set real0 {}; set imaginary0 {}
+            set real1 {}; set imaginary1 {}
+            set real2 {}; set imaginary2 {}
+            set real3 {}; set imaginary3 {}
+
+            # Take block b as the samples of residue 2 modulo 4 and block c as
+            # those of residue 1, because the input order is bit-reversed
+            foreach {w1r w1i w2r w2i w3r w3i} $twiddles \
+                ar [lrange $real $start $b-1] ai [lrange $imaginary $start $b-1] \
+                br [lrange $real $b $c-1] bi [lrange $imaginary $b $c-1] \
+                cr [lrange $real $c $d-1] ci [lrange $imaginary $c $d-1] \
+                dr [lrange $real $d $end] di [lrange $imaginary $d $end] {
+                set y1r [expr {$w1r * $cr - $w1i * $ci}]
+                set y1i [expr {$w1r * $ci + $w1i * $cr}]
+                set y2r [expr {$w2r * $br - $w2i * $bi}]
+                set y2i [expr {$w2r * $bi + $w2i * $br}]
+                set y3r [expr {$w3r * $dr - $w3i * $di}]
+                set y3i [expr {$w3r * $di + $w3i * $dr}]
+                set t0r [expr {$ar + $y2r}]
+                set t0i [expr {$ai + $y2i}]
+                set t1r [expr {$ar - $y2r}]
+                set t1i [expr {$ai - $y2i}]
+                set t2r [expr {$y1r + $y3r}]
+                set t2i [expr {$y1i + $y3i}]
+                set t3r [expr {$y1r - $y3r}]
+                set t3i [expr {$y1i - $y3i}]
+                lappend real0 [expr {$t0r + $t2r}]
+                lappend imaginary0 [expr {$t0i + $t2i}]
+                lappend real1 [expr {$t1r + $t3i}]
+                lappend imaginary1 [expr {$t1i - $t3r}]
+                lappend real2 [expr {$t0r - $t2r}]
+                lappend imaginary2 [expr {$t0i - $t2i}]
+                lappend real3 [expr {$t1r - $t3i}]
+                lappend imaginary3 [expr {$t1i + $t3r}]
+            }
+            lappend new_real {*}$real0 {*}$real1 {*}$real2 {*}$real3
+            lappend new_imaginary {*}$imaginary0 {*}$imaginary1 {*}$imaginary2 {*}$imaginary3
+        }
+        set real $new_real
+        set imaginary $new_imaginary
+    }
+
+    # Join the two halves
+    if {[llength $last] > 0} {
+        set half [expr {$size / 2}]
+        set top_real {}; set top_imaginary {}
+        set bottom_real {}; set bottom_imaginary {}
+        foreach {wr wi} $last \
+            ar [lrange $real 0 $half-1] ai [lrange $imaginary 0 $half-1] \
+            br [lrange $real $half end] bi [lrange $imaginary $half end] {
+            set yr [expr {$wr * $br - $wi * $bi}]
+            set yi [expr {$wr * $bi + $wi * $br}]
+            lappend top_real [expr {$ar + $yr}]
+            lappend top_imaginary [expr {$ai + $yi}]
+            lappend bottom_real [expr {$ar - $yr}]
+            lappend bottom_imaginary [expr {$ai - $yi}]
+        }
+        set real [concat $top_real $bottom_real]
+        set imaginary [concat $top_imaginary $bottom_imaginary]
+    }
+    list $real $imaginary
+}
+
+# Tone and in-band SNDR of a long record through a window and an FFT.
+# The tone is the strongest in-band bin together with tone_bins bins each side
+# of it, so that a tone off the bin centre keeps the power its window spreads.
+proc spectrum::windowed {stream fs low high args} {
+    variable windows
+    variable default_tone_bins
+
+    # Read the options
+    if {[llength $args] % 2} {
+        error "spectrum: the option [lindex $args end] has no value"
+    }
+    set window hann
+    set tone_bins {}
+    foreach {option value} $args {
+        switch -- $option {
+            -window {
+                if {![dict exists $windows $value]} {
+                    error "spectrum: the window '$value' is not one of [join [dict keys $windows] {, }]"
+                }
+                set window $value
+            }
+            -tone_bins {
+                if {![string is integer -strict $value] || $value < 0} {
+                    error "spectrum: tone_bins must be a whole number of 0 or more: '$value'"
+                }
+                set tone_bins $value
+            }
+            default {
+                error "spectrum: unknown option '$option', use -window or -tone_bins"
+            }
+        }
+    }
+    if {$tone_bins eq ""} {
+        set tone_bins [dict get $default_tone_bins $window]
+    }
+
+    # Check the record length and the band
+    set count [llength $stream]
+    if {$count < 16} {
+        error "spectrum: the stream has $count samples, at least 16 are needed"
+    }
+    if {$count & ($count - 1)} {
+        error "spectrum: the stream has $count samples, the FFT needs a power of 2"
+    }
+    set bins [band $fs $low $high $count]
+    set resolution [expr {double($fs) / $count}]
+    set needed [expr {2 * $tone_bins + 2}]
+    if {[llength $bins] < $needed} {
+        error "spectrum: the band holds [llength $bins] bins, at least $needed are needed with tone_bins $tone_bins (use a longer record)"
+    }
+
+    # Window the record and pack even and odd samples as one complex sequence
+    # of half the length, in bit-reversed order. Checking every sample first
+    # costs about 20 ms a record, so the samples are checked only when the
+    # arithmetic fails.
+    lassign [window $window $count] weights squares
+    set size [expr {$count / 2}]
+    lassign [plan $size] order stages last
+    if {[catch {
+        set evens {}
+        set odds {}
+        foreach {even odd} $stream {even_weight odd_weight} $weights {
+            lappend evens [expr {$even * $even_weight}]
+            lappend odds [expr {$odd * $odd_weight}]
+        }
+        set real {}
+        set imaginary {}
+        foreach index $order {
+            lappend real [lindex $evens $index]
+            lappend imaginary [lindex $odds $index]
+        }
+        lassign [fft $real $imaginary $stages $last] real imaginary
+    } message]} {
+        foreach value $stream {
+            number $value "a sample"
+        }
+        error "spectrum: the transform failed: $message"
+    }
+
+    # Split the packed transform into the bins near the band. Each power is
+    # scaled so that a sine of amplitude A sums to A*A/2 over its bins.
+    set first [expr {max(1, [lindex $bins 0] - $tone_bins)}]
+    set final [expr {min($size - 1, [lindex $bins end] + $tone_bins)}]
+    set scale [expr {2.0 / ($count * $squares)}]
+    set step [expr {2.0 * acos(-1) / $count}]
+    set powers {}
+    for {set bin $first} {$bin <= $final} {incr bin} {
+        set zr [lindex $real $bin]
+        set zi [lindex $imaginary $bin]
+        set mr [lindex $real [expr {$size - $bin}]]
+        set mi [lindex $imaginary [expr {$size - $bin}]]
+        set er [expr {($zr + $mr) / 2.0}]
+        set ei [expr {($zi - $mi) / 2.0}]
+        set or [expr {($zi + $mi) / 2.0}]
+        set oi [expr {($mr - $zr) / 2.0}]
+        set c [expr {cos($step * $bin)}]
+        set s [expr {-sin($step * $bin)}]
+        set xr [expr {$er + $c * $or - $s * $oi}]
+        set xi [expr {$ei + $c * $oi + $s * $or}]
+        lappend powers [expr {$scale * ($xr * $xr + $xi * $xi)}]
+    }
+
+    # Take the strongest in-band bin as the tone
+    set peak [lindex $bins 0]
+    foreach bin $bins {
+        if {[lindex $powers $bin-$first] > [lindex $powers $peak-$first]} {
+            set peak $bin
+        }
+    }
+    set tone 0.0
+    for {set bin [expr {max($first, $peak - $tone_bins)}]} {$bin <= min($final, $peak + $tone_bins)} {incr bin} {
+        set tone [expr {$tone + [lindex $powers $bin-$first]}]
+    }
+    set noise 0.0
+    foreach bin $bins {
+        if {abs($bin - $peak) > $tone_bins} {
+            set noise [expr {$noise + [lindex $powers $bin-$first]}]
+        }
+    }
+    if {!($tone < Inf && $noise < Inf)} {
+        foreach value $stream {
+            number $value "a sample"
+        }
+        error "spectrum: the spectrum is not finite"
+    }
+    if {$tone <= 0} {
+        error "spectrum: the band holds no signal"
+    }
+    set floor 1e-30
+    return [dict create \
+        tone_dbfs [expr {10.0 * log10(2.0 * $tone)}] \
+        tone_hz   [expr {$peak * $resolution}] \
+        sndr_db   [expr {10.0 * log10($tone / max($noise, $floor))}] \
+        bins      [llength $bins] \
+        first_bin $first \
+        powers    $powers]
 }
