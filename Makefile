@@ -5,16 +5,16 @@ CORE_CONFIG    := signoff/dabif_core.toml
 MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE     ?= python3
 
-# Run three more jobs than cores, so that the eleven loop transients of the
-# sign-off run (three corners, eight mismatch samples) go at once on 8 cores
-# instead of in two waves of about 50 minutes each.
-SIGNOFF_JOBS   := $(shell echo $$(( $$(nproc) + 3 )))
+# Run four more jobs than cores, so that the twelve loop transients of the
+# sign-off run (three corners, eight mismatch samples and the agreement run) go
+# at once on 8 cores instead of in two waves.
+SIGNOFF_JOBS   := $(shell echo $$(( $$(nproc) + 4 )))
 KIT_CELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
-.PHONY: all loop logic layout extracted plot netlist coefficients test test-tools blocks crossed long signoff pending clean
+.PHONY: all loop logic model flow records burst plots layout extracted plot netlist coefficients test test-tools blocks crossed long signoff pending clean
 
 # Run the modulator at typical and print its tone and SNDR
 all: loop
@@ -41,6 +41,18 @@ build/logic/dabif_logic.vvp: build/logic/dabif_logic.sp
 	  { echo '`timescale 1ns/10ps'; cat build/logic/dabif_logic.v; } > $$scratch/logic.v && \
 	  iverilog -g2012 -o $@ -s dabif_logic $$scratch/logic.v $$scratch/cells.v $(KIT_VERILOG)/sg13g2_udp.v; \
 	  status=$$?; rm -rf $$scratch; exit $$status
+
+# Route the logic through the stock flow in build/flow and print its slack and violations
+flow:
+	openroad -no_init -no_splash -exit flow/flow.tcl
+
+# Compile the real-number loop model
+model: build/model/obj/dabif_model
+
+build/model/obj/dabif_model: model/dabif_model.sv model/dabif_model_tb.sv
+	verilator --binary -O2 -CFLAGS -O2 --quiet-exit -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	  model/dabif_model.sv model/dabif_model_tb.sv --top-module dabif_model_tb \
+	  -Mdir build/model/obj -o dabif_model > build/model.log 2>&1 || { cat build/model.log; exit 1; }
 
 # Draw the OTA core and capacitor bank, failing on any Magic DRC error
 layout: build/layout/dabif_ota_core.gds build/layout/dabif_capbank.gds
@@ -75,7 +87,7 @@ coefficients: logic extracted
 	  tclsh model/coefficients.tcl -tau $$tau -comparator 2.5 -excess 1.0
 
 # What CI runs
-test: logic extracted test-tools blocks signoff
+test: logic extracted model test-tools blocks signoff
 
 # Run the block benches that no row uses, at the corners where their budgets
 # bind
@@ -86,11 +98,12 @@ blocks: logic extracted
 	signoff sim $(SIGNOFF_CONFIG) comparator_offset --corner tt --samples 8 --out build/blocks/comparator_offset
 	signoff sim $(SIGNOFF_CONFIG) bias --corner tt --out build/blocks/bias
 
-test-tools:
+test-tools: model
 	tclsh tests/spectrum.test
 	tclsh tests/trim.test
 	tclsh tests/merge_fingers.test
 	tclsh tests/reduce_wiring.test
+	tclsh tests/model.test
 
 # Run each block's shortest bench at the crossed corners, outside CI
 crossed: logic extracted
@@ -107,8 +120,36 @@ long: logic extracted
 	done; wait
 	grep -h '^loop_long' build/long/*.log | tee build/long/results.txt
 
+# Run the model's long records at every corner, outside CI, and collect their
+# figures, failures too, in doc/model_records.txt
+RECORDS_CONFIG := build/records/dabif_records.toml
+records: logic extracted model
+	mkdir -p build/records
+	{ cat $(SIGNOFF_CONFIG); printf '\n[[bench]]\nname = "model_records"\ncommand = "tclsh benches/model_records.tcl"\n'; \
+	  sed -n '/^name = "model"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 60\n'; \
+	  printf '\n[[bench]]\nname = "notch_codes"\ncommand = "tclsh benches/notch_codes.tcl"\n'; \
+	  sed -n '/^name = "notch"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; } > $(RECORDS_CONFIG)
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(RECORDS_CONFIG) model_records --corner $$corner --samples 0 --out build/records/$$corner > build/records/$$corner.log 2>&1 & \
+	done; \
+	  signoff sim $(RECORDS_CONFIG) notch_codes --corner tt --samples 0 --out build/records/codes > build/records/codes.log 2>&1; wait
+	tclsh doc/collect_records.tcl build/records doc/model_records.txt
+
+# Plot the datasheet curves from make records and a wake run at tt
+plots: records
+	signoff sim $(SIGNOFF_CONFIG) wake --corner tt --samples 0 --out build/fig_wake
+	tclsh doc/figures.tcl build
+
+# Run the transistor loop through a +6 dBFS burst at tt, outside CI
+BURST_CONFIG := build/burst/dabif_burst.toml
+burst: logic extracted
+	mkdir -p build/burst
+	{ cat $(SIGNOFF_CONFIG); printf '\n[[bench]]\nname = "burst"\ncommand = "tclsh benches/burst.tcl"\n'; \
+	  sed -n '/^name = "loop"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 240\n'; } > $(BURST_CONFIG)
+	signoff sim $(BURST_CONFIG) burst --corner tt --samples 0 --out build/burst/tt | tee build/burst/tt.log
+
 # Print the open items even when sign-off fails
-signoff: logic extracted
+signoff: logic extracted model
 	status=0; signoff run $(CORE_CONFIG) || status=$$?; \
 	  signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_CONFIG) || status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -48,7 +48,7 @@ xdut vdd 0 clk en inp inn trim0 trim1 trim2 trim3 bit valid dabif_modulator
 cbit bit 0 10f
 cvalid valid 0 10f
 
-.save v(clk) v(bit) v(valid) v(xdut.sum1p) v(xdut.sum1n) v(xdut.xresonator.sum2p) v(xdut.xresonator.sum2n)
+.save v(clk) v(bit) v(valid) v(xdut.int_rst) v(xdut.sum1p) v(xdut.sum1n) v(xdut.xresonator.sum2p) v(xdut.xresonator.sum2n)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 * XSPICE cuts the truncation tolerance to 1 once the logic runs in Icarus, which
@@ -74,6 +74,9 @@ meas tran int2_peak_v max swing2 from=$&start to=$&stop
 
 * Data valid must be up before the measured window
 meas tran valid_at when v(valid)=$&half rise=1
+
+* Integrator release, for the model's replay
+meas tran release_at when v(xdut.int_rst)=$&half fall=1
 
 * Write the clock and bitstream for the spectrum
 linearize v(clk) v(bit)

@@ -14,25 +14,11 @@ set input_dbfs [expr {20.0 * log10(0.5)}]
 
 # Read the clock and bit columns written by the deck
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set path [file join $folder loop_bits.txt]
-if {![file exists $path]} {
-    puts stderr "loop_post: $path is missing"
+if {[catch {spectrum::wrdata [file join $folder loop_bits.txt]} columns]} {
+    puts stderr "loop_post: $columns"
     exit 1
 }
-set times {}; set clock {}; set bits {}
-set handle [open $path]
-while {[gets $handle line] >= 0} {
-    if {[string trim $line] eq ""} continue
-    if {[llength $line] != 4} {
-        puts stderr "loop_post: unreadable line in $path: $line"
-        exit 1
-    }
-    lassign $line time clock_level - bit_level
-    lappend times $time
-    lappend clock $clock_level
-    lappend bits $bit_level
-}
-close $handle
+lassign $columns times clock bits
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : [tcl::mathfunc::max {*}$clock]}]
 
 # Take whole 256-cycle records after the settling cycles, on which the tone is

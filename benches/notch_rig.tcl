@@ -18,6 +18,28 @@ proc notch_rig::environment {bench} {
     }
 }
 
+# Inline a project deck, its own project includes, and the project root.
+# Files named in skip are left out, for cells that the run's netlist holds.
+proc notch_rig::expand {path {skip {}}} {
+    variable root
+    set handle [open $path]
+    set text [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] [read $handle]]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> name] && [file pathtype $name] eq "relative"} {
+            if {[file tail $name] in $skip} {
+                lappend lines "* $name is in the run's netlist"
+                continue
+            }
+            lappend lines "* from $name" [expand [file normalize [file join [file dirname $path] $name]] $skip]
+        } else {
+            lappend lines $line
+        }
+    }
+    join $lines \n
+}
+
 # Run an ngspice deck in batch mode and return its output
 proc notch_rig::ngspice {deck} {
     set log [file rootname $deck].log

@@ -73,5 +73,9 @@ meas tran reset_swing max swing from=$&hold_from to=$&release
 let int1_reset_mv = reset_swing * 1000
 let release_us = (release - en_a) * 1e6
 print int1_reset_mv release_us
+
+* Write the waveforms for the datasheet's wake-up plot
+let bias_ua = @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] * 1e6
+wrdata wake_waves.txt v(en) v(valid) v(xdut.int_rst) bias_ua
 .endc
 .end

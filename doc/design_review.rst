@@ -36,21 +36,26 @@ not run yet.
      - Serious
      - The bias raises ``ready`` once its start-up has let go, and the sequencer is reset asynchronously while en or
        ``ready`` is low.
-     - ``startup`` bench (ramp with en high). The sequencer's Icarus reset test and its ramp case are *pending*.
+     - ``startup`` bench (ramp with en high), and the ``sequencer`` bench: its testbench's supply-ramp case starts
+       every flip-flop unknown, and its reset test counts the gate netlist's outputs left unknown after reset (0 of
+       18).
    * - DR4
      - Comparing closed-loop first-integrator peaks of the model and the transistors is decided by chaos, so a correct
        model fails the 10% row about four times in ten.
      - Serious
      - The agreement bench replays the transistor run's bitstream and IF input through the model's loop filter.
-     - *Pending* with the model.
+     - ``agreement`` bench and the ``model_agreement`` row: 3.76% at tt (0.3368 V against 0.3499 V). The model's test
+       ``replay-matches-closed-form`` feeds a known bitstream and checks the integrator waveform.
    * - DR5
      - A runaway bandpass loop still toggles near fs/8, and a clipped integrator passes the swing row, so the old
        stability figure could not fail.
      - Serious
      - Stability is the peak differential virtual-ground error of either OTA. The model counts cycles with an
        integrator at its output limit.
-     - ``loop`` bench (``vg_error_mv``). The planted fault with the x2 summer pair uncrossed is *pending* with the
-       model, which it must fail.
+     - ``loop`` bench (``vg_error_mv``), and the model's ``eld_clipped_cycles``. The planted fault
+       ``tests/faults/summer_x2_uncrossed.patch`` takes the model's peak SNDR at tt to 14.8 dB and the
+       clipped-cycle count to 11234. One run of the ``loop`` bench at tt on a patched copy, outside CI, gave a
+       virtual-ground error of 210 mV against the 50 mV limit, integrator swings of 1.12 V and a tone 6.7 dB off.
    * - DR6
      - The direct-path resistor needed by the 300 kOhm load floor puts 0.33 pF on the summer node, whose 55 ns time
        constant leaves the direct path 9% short at the next sample.
@@ -65,8 +70,9 @@ not run yet.
      - Serious
      - Claim removed. Constant-ratio trim steps, a 5 mV (3 sigma) comparator offset budget, and 40 dB of OTA gain into
        the in-circuit load.
-     - ``notch`` bench at every corner, ``ota`` bench (``gain_db``), ``comparator`` bench. The worst-corner model run
-       is *pending*.
+     - ``notch`` bench at every corner, ``ota`` bench (``gain_db``), ``comparator`` bench, and the ``model`` bench at
+       every corner with each impairment at its measured value. The worst corner is fast_hot at 43.22 dB, and its
+       budget is in the datasheet.
    * - DR8
      - Twelve long transistor loop runs and faults that rerun a row at every corner exceed the CI time.
      - Serious
@@ -97,7 +103,8 @@ not run yet.
        negative.
      - Moderate
      - The model takes each integrator's Q, with its sign, from an AC run with its real loads.
-     - *Pending* with the model.
+     - The ``model`` bench prints ``q1``, ``q1_input`` and ``q2``. Both integrators lag slightly, with Q of -331 to
+       -564 for the first and -137 to -154 for the second.
    * - DR13
      - At 0.5 um width the rppd width spread is about 6%, which the corners do not model.
      - Moderate
@@ -147,17 +154,20 @@ at crossed corners and over longer records (L1 to L6).
      - A forward-Euler step of Ts/64 in the model gives the resonator a Q of about -82.
      - Moderate
      - Exact closed-form state update between clock edges.
-     - *Pending* with the model.
+     - ``tests/model.test``: the free resonator holds its amplitude within 1e-12 over 256 cycles, and a replayed
+       bitstream matches the closed form within 1e-11.
    * - DR18
      - The bin-by-bin spectrum sum costs about 2.4 s a 16384-sample record, over the model's time budget.
      - Moderate
      - FFT or Goertzel pass, delayed-excess sweeps only near the peak.
-     - *Pending* with the model.
+     - ``spectrum::windowed`` in ``tools/spectrum.tcl`` takes 0.06 s to 0.16 s a record (``tests/spectrum.test``).
+       The model bench still takes about 4 minutes a corner, most of it in its block simulations, and this is listed
+       as ``model_runtime`` in ``signoff/pending``.
    * - DR19
      - Two separate logic benches would leave one locked logic row unmeasured.
      - Moderate
      - One command bench ``sequencer`` prints both figures.
-     - *Pending* with the logic bench.
+     - The ``logic_bench`` and ``logic_reset`` rows, both from ``sequencer``.
    * - DR20
      - The three-pole target reaches only 42.4 dB in the loop equations, 40.4 dB at the worst corner, against the
        42 dB row.
@@ -165,7 +175,9 @@ at crossed corners and over longer records (L1 to L6).
      - Four-pole target with its fourth pole from the summer node. A differential 117 fF cap_cmim across the summer
        nodes sets the pole, and the coefficient solve gives c0 = 0.5874, c1 = 0.4778, c2 = -0.6721 for 38 ns.
      - ``make coefficients`` (residual 5.3e-3), the ``summer_tau`` row (37.8 ns at tt, 43.7 ns at slow_cold, 32.3 ns
-       at fast_hot) and the loop rows at every corner. The model's SNDR is *pending*.
+       at fast_hot) and the loop rows at every corner. The model's peak SNDR is 43.22 dB to 44.09 dB over the
+       corners, against 42.25 dB to 42.82 dB for the three-pole target with the same blocks, and 44.80 dB for the
+       ideal loop, equal to the plan's figure.
    * - DR21
      - A fourth summer tap from the DAC drivers does not converge and loads the node.
      - Moderate
@@ -175,7 +187,7 @@ at crossed corners and over longer records (L1 to L6).
      - A 5 mV comparator offset closes most of the gap between the two targets at an exact notch.
      - Moderate
      - Targets are compared with the offset in the loop.
-     - *Pending* with the model.
+     - The ``model`` bench runs both targets with the 5 mV offset at every corner (datasheet).
    * - DR23
      - Pinning the x2 weight at 300 kOhm gives an x1 bar under the load floor when x1 is the larger weight.
      - Moderate
@@ -186,7 +198,8 @@ at crossed corners and over longer records (L1 to L6).
      - A long record off the bin centre leaks into the neighbouring bins and reads 1.5 dB low.
      - Moderate
      - Coherent tone or a stated exclusion width.
-     - *Pending* with the model's spectrum procedure.
+     - The model's records carry a coherent tone, and ``spectrum::windowed`` counts four bins each side of the peak
+       as tone, which its tests hold for a tone half a bin off centre.
    * - L1
      - The loop bench took its trim code from a table keyed by the supply, which is wrong at any crossed corner and
        for any mismatch sample.
@@ -220,7 +233,7 @@ at crossed corners and over longer records (L1 to L6).
      - The StrongARM kicks the summer node in common mode at each clock edge.
      - Note
      - None, it settles within about 3 mV before the next decision.
-     - The model's agreement row, *pending*.
+     - The model's agreement row, 3.76% at tt with the kickback present on the transistors only.
    * - L6
      - A 1056-cycle loop run at slow_cold stopped with "timestep too small" after about 1018 cycles.
      - Moderate

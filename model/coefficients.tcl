@@ -5,25 +5,29 @@
 set pi [expr {acos(-1)}]
 set w0 [expr {$pi / 4}]
 
-# Delay-free target NTF (numerator, denominator in z^-1).
-# The fourth pole, at -0.44, is the one that the summer node supplies.
+# Delay-free target NTFs (numerator, denominator in z^-1).
+# The fourth pole, at -0.44, is the one that the summer node supplies. The
+# three-pole target is the one that the first design used.
 set ntf_zeros {1.0 -1.4142135623730951 1.0}
-set ntf_poles {1.0 -0.85 0.3909 0.051 -0.162}
+set ntf_targets(4) {1.0 -0.85 0.3909 0.051 -0.162}
+set ntf_targets(3) {1.0 -0.85 0.38 -0.10}
 
 proc usage {} {
-    puts stderr "usage: coefficients.tcl ?-tau NS? ?-comparator NS? ?-excess NS? ?-vdd V? ?-c PF? ?-load FF?"
+    puts stderr "usage: coefficients.tcl ?-poles 3|4? ?-tau NS? ?-comparator NS? ?-excess NS? ?-vdd V? ?-c PF? ?-load FF?"
     exit 2
 }
 
 # Read the measured loop timing.
 # -load is the summer node's capacitance other than the bars and the
 # differential capacitor (comparator input and wiring).
-array set option {-tau 38.0 -comparator 2.5 -excess 1.0 -vdd 1.2 -c 1.59 -period 125.0 -load 20.0}
+array set option {-poles 4 -tau 38.0 -comparator 2.5 -excess 1.0 -vdd 1.2 -c 1.59 -period 125.0 -load 20.0}
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
     if {![info exists option($key)] || ![string is double -strict $value]} usage
     set option($key) $value
 }
+if {![info exists ntf_targets($option(-poles))]} usage
+set ntf_poles $ntf_targets($option(-poles))
 set tau        [expr {$option(-tau) / $option(-period)}]
 set comparator [expr {$option(-comparator) / $option(-period)}]
 set excess     [expr {$option(-excess) / $option(-period)}]

@@ -1,0 +1,81 @@
+#!/usr/bin/env tclsh
+# DABIF loop model with this corner's block parameters
+
+set here [file normalize [file dirname [info script]]]
+source [file join $here model_rig.tcl]
+source [file join $here .. model loop_model.tcl]
+notch_rig::environment model
+cd $env(SIGNOFF_DIR)
+
+# Measure the blocks at this corner
+set blocks [model_rig::measure model]
+set parameters [dict get $blocks parameters]
+dict for {name value} $parameters {
+    puts [format "model: %-12s %.6g" $name $value]
+}
+foreach name {code notch_27c_pct q1 q1_input q2 noise_estimate_uv} {
+    puts "$name = [dict get $blocks $name]"
+}
+
+# Sweep the input level with this corner's parameters
+set started [clock milliseconds]
+set levels {}
+for {set level -40} {$level <= 0} {incr level 2} {
+    lappend levels $level
+}
+set nominal [model::sweep $parameters $levels]
+foreach {level sndr} [dict get $nominal table] {
+    puts [format "model: %+4d dBFS  %6.2f dB" $level $sndr]
+}
+set peak [dict get $nominal peak]
+set peak_level [dict get $nominal level]
+puts [format "peak_sndr_db = %.2f" $peak]
+puts "peak_level_dbfs = $peak_level"
+
+# Repeat the levels around the peak with the excess delay 10% off
+set near {}
+foreach level $levels {
+    if {abs($level - $peak_level) <= 2} {
+        lappend near $level
+    }
+}
+set excess [dict get $parameters excess]
+set worst_eld $peak
+set clipped 0
+foreach factor {0.9 1.1} {
+    set shifted [dict replace $parameters excess [expr {$factor * $excess}]]
+    set delayed [dict get [model::sweep $shifted $near] peak]
+    puts [format "model: excess delay x%.1f, peak %.2f dB" $factor $delayed]
+    set worst_eld [expr {min($worst_eld, $delayed)}]
+
+    # Count cycles at the output limit at -6 dBFS
+    foreach phase $model::phases {
+        set result [model::run [dict remove $shifted full_scale] \
+            amplitude [expr {[dict get $parameters full_scale] / 2.0}] \
+            frequency [model::tone_hz] phase $phase cycles $model::record]
+        set clipped [expr {max($clipped, [dict get $result clipped_cycles])}]
+    }
+}
+puts [format "eld_loss_db = %.2f" [expr {$peak - $worst_eld}]]
+puts "eld_clipped_cycles = $clipped"
+
+# Compare with the ideal loop and with the three-pole target
+set vdd $env(SIGNOFF_VDD)
+lassign [model::coefficients 4 38.0] c0 c1 c2
+set ideal [model::sweep [model::ideal $vdd $c0 $c1 $c2 38.0] $levels]
+puts [format "ideal_peak_sndr_db = %.2f" [dict get $ideal peak]]
+lassign [model::coefficients 3 16.5] t0 t1 t2
+set three_pole [dict replace $parameters \
+    k1 [expr {[dict get $parameters k1] * $t1 / $c1}] \
+    k2 [expr {[dict get $parameters k2] * $t2 / $c2}] \
+    k0 [expr {[dict get $parameters k0] * $t0 / $c0}] \
+    tau [expr {[dict get $parameters tau] * 16.5 / 38.0}]]
+puts [format "three_pole_peak_sndr_db = %.2f" [dict get [model::sweep $three_pole $levels] peak]]
+
+# Overload burst of 400 cycles at +6 dBFS between -6 dBFS records
+set burst [model_rig::burst $parameters]
+puts "burst_clipped_cycles = [dict get $burst clipped]"
+puts "burst_stable_cycles = [dict get $burst stable]"
+puts "burst_recovery_cycles = [dict get $burst recovery]"
+puts "burst_runaway_unbounded = [dict get $burst runaway_unbounded]"
+puts [format "model: sweeps took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -71,7 +71,15 @@ otherwise. Worst values are over the corners tt
 | Loop tone, 8 mismatch samples at tt | within 1 dB | 0.49 dB (sample 8) | tt | extracted, `loop`, CI run below |
 | Enable to data valid at the other corners | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
 | Bias settled at start-up | 2% or less | under 1e-6 % | every corner | extracted, `startup` |
-| Model rows, logic bench, reset test, flow | | not built yet | | `signoff/pending` |
+| Worst setup slack of the routed logic, 5% derate | 0 ns or more | 9.432 ns | slow Liberty | routed, `flow`, 2026-12-21 |
+| Worst hold slack of the routed logic, 5% derate | 0 ns or more | 0.116 ns | fast Liberty | routed, `flow`, 2026-12-21 |
+| Detailed-route violations | none | 0 | | routed, `flow`, 2026-12-21 |
+| Peak in-band SNDR over 100 kHz | 42 dB or more | 43.22 dB | fast_hot | model, `model` |
+| SNDR loss with the excess delay 10% off (stretch) | 3 dB or less | 1.27 dB | fast_hot | model, `model` |
+| Cycles at the integrator limit, excess delay 10% off (stretch) | none | 0 | every corner | model, `model` |
+| First-integrator peak swing, model against transistors | within 10% | 3.76% | tt | model and extracted, `agreement` |
+| Logic testbench failures, RTL and gate netlist | none | 0 | | Icarus, `sequencer` |
+| Logic outputs unknown after reset | none | 0 | | Icarus, `sequencer` |
 
 The loop at tt gave 5.64 mV, 0.350 V and 0.257 V, and 0.25 dB. The mismatch row comes from `.ci/run` on a clean
 clone of commit 38f3c21 (2026-12-20, 3604 s on 8 cores, SIGNOFF OPEN with only the rows of `signoff/pending` open),
@@ -101,21 +109,23 @@ decoder run as their synthesized gate netlist in Icarus, through ngspice's d_cos
 simulate the same gate netlist as kit transistors, so their currents include the logic.
 
 The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's
-SNDR row is judged on the model, which is not built yet.
+SNDR row is judged on the real-number model (`model/dabif_model.sv`), whose block parameters the `model` bench
+simulates at each corner with the extracted OTA, and `doc/datasheet.md` gives its parameters, the comparison with the
+three-pole target and the overload behaviour.
 
 ![Drawn OTA core (left) and capacitor bank (right)](doc/layout_core.png)
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys with `read_slang`, Magic, Netgen,
-KLayout, Tcl 8.6 with tcllib, and the sign-off command `signoff`, which this project uses but does not contain. Only a
-run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
-`signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Verilator, Yosys with `read_slang`, Magic,
+Netgen, KLayout, OpenROAD-flow-scripts, Tcl 8.6 with tcllib, gnuplot for `make plots`, and the sign-off command `signoff`, which this project uses but
+does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the modulator once at the typical corner and prints its trim code, the loop figures, the bitstream's tone (`tone_dbfs`, `tone_error_db`) and in-band SNDR (`sndr_db`) |
-| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, and prints `signoff/pending` |
+| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, compiles the model, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, and prints `signoff/pending` |
 | `make layout` | Draws the OTA core and the capacitor bank into `build/layout/*.gds` and fails on any Magic DRC error |
 | `make extracted` | Extracts the drawn OTA, merges its parallel fingers and moves its couplings under 0.1 fF to ground, for the netlist that the benches simulate |
 | `make plot` | Writes `doc/layout_core.png` from the drawn cells |
@@ -123,6 +133,11 @@ run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that ev
 | `make crossed` | Runs each block's shortest bench at six crossed corners (`doc/crossed_corners.md`) |
 | `make long` | Runs the loop for 1056 measured cycles at each locked corner |
 | `make netlist` | Resynthesizes the logic and refreshes the committed gate netlist `circuit/dabif_logic.sp` |
+| `make flow` | Routes the logic through the stock OpenROAD flow in `build/flow` and prints its worst slack and route violations |
+| `make model` | Compiles the real-number loop model with Verilator into `build/model` |
+| `make records` | Runs the model's long records at every corner (SNDR against level, a 65536-sample spectrum) and the notch at every trim code, and writes `doc/model_records.txt` |
+| `make plots` | Runs `make records` and a wake-up run at tt, and writes the datasheet's curves (`doc/*.png`) with gnuplot |
+| `make burst` | Runs the transistor loop at tt through a 400-cycle burst at +6 dBFS, outside CI |
 
 ## Trim
 
@@ -130,16 +145,40 @@ The notch is trimmed by the 4-bit code at 27 C. The code is searched by bisectio
 nearest fs/8, then held at every temperature. The loop bench runs the same search on its own corner and mismatch
 sample before its transient, so its code is never taken from a table.
 
+## Logic flow
+
+The logic (`dabif_logic`, the sequencer and the trim decoder) is placed and routed by the stock OpenROAD-flow-scripts
+for the ihp-sg13g2 platform, which `$FLOW_HOME` must point to. `flow/flow.tcl` runs the flow from the SystemVerilog
+sources through detailed routing with `flow/config.mk` and `flow/dabif_logic.sdc`, then reloads the routed design with
+its extracted parasitics and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations`. The flow repairs and
+times at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with the derate of the SDC, and the
+slacks printed are the worst of the two. Under `signoff` the bench `flow` runs the same script in its own run folder,
+and either way each run starts from an empty work folder with a fixed routing seed. A run takes two to three minutes
+on 8 cores. The flow's `make lvs` does not work as installed and is not used.
+
+Both clocks have the 125 ns period, and `clk_gated` is timed as a second clock in phase with `clk` because the clock
+gate and its buffer lie outside the logic. The constraints that are not plain port budgets are listed below.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| en, bias_ready | 10 ns to every register, no hold or removal check | Asynchronous reset, released through the synchronizer while `clk_gated` is stopped |
+| trim0 to trim3 | 62.5 ns to therm0 to therm14, no hold check | Static code |
+| clock_enable | Changes 0.5 ns or more after the rising `clk` edge | Hold of the clock gate's latch behind the input clock buffer |
+
+The flow synthesizes the RTL on its own and adds port buffers, a clock tree and hold delays, so the routed netlist is
+not the committed gate netlist `circuit/dabif_logic.sp` that the benches simulate.
+
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | One block a file: leaf blocks (`dabif_ota_core`, `dabif_capbank`, `dabif_summer`, `dabif_comparator`, `dabif_dac`, `dabif_bias`) and their parents (`dabif_ota`, `dabif_integrator`, `dabif_resonator`, `dabif_clocking`, `dabif_modulator`), and the generated gate netlist |
 | `layout/` | Magic script of the drawn core, the finger merge and wiring reduction for its extraction, and the layout plot |
-| `benches/` | ngspice decks, the notch rig and search, the loop's command bench and spectrum post-processing, and the crossed-corner runner |
+| `benches/` | ngspice decks, the notch rig and search, the command benches of the loop, model, agreement, sequencer and flow, and the crossed-corner runner |
 | `rtl/` | Wake-up sequencer and trim decoder in SystemVerilog, the synthesis script and the gate-netlist writer |
-| `model/` | Coefficient solve |
+| `flow/` | Configuration, constraints and run script of the logic's place and route |
+| `model/` | Real-number loop model and its runner in SystemVerilog, the Tcl procedures that run it, and the coefficient solve |
 | `tools/` | Bitstream spectrum measurement and the trim search (Tcl) |
-| `tests/` | Tests of the Tcl procedures, the finger merge and the wiring reduction, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | Tests of the Tcl procedures, the model, the finger merge and the wiring reduction, the sequencer's testbench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, the copies of the locked limits, and the list of open items |
-| `doc/` | Design-review table, failure notes, crossed-corner figures and the layout plot |
+| `doc/` | Datasheet with its curves and their scripts, the model's long records, design-review table, failure notes and crossed-corner figures |

@@ -162,3 +162,19 @@ tree now.
   the last tolerances, still fails the bench. The stops at slow_cold in the entry on the comparator loads above fell
   at 7.31 us and 1.19 us, which are rising-edge starts (58.5 and 9.5 periods) within the printed digits, so they may
   have had this cause rather than a late comparator decision. The comparator loads stay as estimated wiring.
+- **Model block deck settled on the bias's zero-current state.** The first block deck of the model held every copy
+  (both integrators opened for AC, the summers, and a resonator driven into its limits) in one netlist. At slow_cold
+  its operating point failed gmin and source stepping and fell back to a transient operating point, which left the
+  OTAs in a wrong state: the x2-to-x1 transfer came out at 66 degrees instead of 90. Run alone, the limit copy
+  converged at once, but on the bias's zero-current state with both outputs at mid-rail. The output limit, DAC levels
+  and direct-path step now come from a 3 us transient that starts the bias as the macro does
+  (``benches/model_limits.sp``), the AC copies converge by dynamic gmin stepping in about 20 s, and the bench fails
+  when an integrator's phase is more than 17 degrees from 90.
+- **Model run too slow.** The first model took 3.6 s for a 16384-cycle record, because it summed the series for the
+  exact update three times every period. The updates are now computed once a record for each of the three segments
+  of a period, and a record takes 0.1 s with the same bits.
+- **IF gain of the first integrator from a difference.** To save one AC run, the IF transfer was first taken from a
+  copy in which the first integrator saw both the IF input and x2, minus the x2 share computed with the other copy's
+  transfer. The two copies load x1 differently, and the IF gain came out 3.6% high (Q of +44 against -420 in the
+  direct run), which moved the model's peak SNDR at tt from 43.98 dB to 44.60 dB. The IF transfer is again measured
+  on its own, with the x2 path's test source off.
