@@ -49,9 +49,9 @@ across the two summer nodes.
 The OTA core and the capacitor bank are drawn. Every bench of `signoff/dabif.toml` simulates the drawn OTA through
 its extraction with parallel fingers merged and couplings under 0.1 fF moved to ground, and the drawn bank through
 Magic's extraction, while the other blocks are schematics with estimated wire loads. The figures below come from
-`signoff sim` runs of single benches on this tree on 2026-12-20, named in the last column, unless a row says
-otherwise. Worst values are over the corners tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
+`signoff sim` runs of single benches on this tree on 2026-12-20 (2026-12-21 for the model, logic and flow rows),
+named in the last column, unless a row says otherwise. Worst values are over the corners tt (1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|

@@ -62,9 +62,10 @@ The figures come from three kinds of source, named in each row. *Extracted* mean
 simulated through their extraction, with the other blocks as schematics with estimated wire loads. *Schematic* means
 all blocks as schematics. *Model* means the real-number loop model of `model/dabif_model.sv`, whose block parameters
 come from block simulations at the same corner (below). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, rppd and cap_cmim wcs) and fast_hot (ff, 1.32 V, 85 C, rppd and cap_cmim bcs). Unless a row says otherwise,
-each figure is from a `signoff sim` run of its bench on this tree on 2026-12-21, and the worst of the three corners is
-given.
+-40 C, rppd and cap_cmim wcs) and fast_hot (ff, 1.32 V, 85 C, rppd and cap_cmim bcs). Each figure was printed by a
+`signoff sim` run of its bench on this design (2026-12-20 for the transistor rows, 2026-12-21 for the model, logic and
+flow rows), and the worst of the three corners is given. The mismatch row is from the CI run of 2026-12-20 on
+commit 38f3c21, whose circuits are those of this release.
 
 | Figure | Limit | Value | Corner | Source and bench |
 |---|---|---|---|---|
