@@ -186,6 +186,14 @@ both integrators are back within 0.5 V, and the tone of the next 1024 cycles rea
 is what brings the loop back: with unbounded integrators the same burst leaves the model in a runaway at tt and
 slow_cold (not at fast_hot).
 
+The same burst was run once on the transistors at tt, outside CI (`make burst`, 2026-12-21): 256 cycles at -6 dBFS,
+400 at +6 dBFS and 400 at -6 dBFS, with the extracted OTA. During the burst the first integrator reached 1.11 V and
+the virtual-ground error 174 mV, so the OTAs left their linear range. One cycle after the burst the virtual-ground
+error was back under the 50 mV stability limit, and from 9 cycles after it the tone of a 256-cycle record read
+-6 dBFS within 1 dB. The bench's first post-processing looked for 1024-cycle windows, which do not fit in the 400
+cycles after the burst, and printed no recovery (-1). The recovery above is from `benches/burst_post.tcl`, which
+replaced it, run on the same simulation's files.
+
 ## Power modes and wake-up
 
 | Mode | en | Supply current | Outputs |

@@ -178,3 +178,7 @@ tree now.
   transfer. The two copies load x1 differently, and the IF gain came out 3.6% high (Q of +44 against -420 in the
   direct run), which moved the model's peak SNDR at tt from 43.98 dB to 44.60 dB. The IF transfer is again measured
   on its own, with the x2 path's test source off.
+- **Burst recovery not measured on the transistor run.** The first burst bench looked for the tone in 1024-cycle
+  windows after the burst, as the model does on its 16384-cycle record, but the transistor run keeps only 400 cycles
+  after the burst, so no window fitted and it printed -1. The recovery is now read from coherent 256-cycle records
+  (``benches/burst_post.tcl``), which on the same run's files gave 9 cycles.
