@@ -50,6 +50,7 @@ flow:
 model: build/model/obj/dabif_model
 
 build/model/obj/dabif_model: model/dabif_model.sv model/dabif_model_tb.sv
+	mkdir -p build/model
 	verilator --binary -O2 -CFLAGS -O2 --quiet-exit -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	  model/dabif_model.sv model/dabif_model_tb.sv --top-module dabif_model_tb \
 	  -Mdir build/model/obj -o dabif_model > build/model.log 2>&1 || { cat build/model.log; exit 1; }
