@@ -35,8 +35,8 @@ xmn8 dirn q dirn_t vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmn7 dirn_t en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * One-tenth tap, 45k + 10k + 45k
-* The string draws 12 uA while enabled, and its 24.75 kOhm tap resistance is
-* taken off the summer's direct-path resistor.
+* The string draws 12 uA while enabled. Each tap node sees 45k in parallel with
+* half of the 10k, 4.5 kOhm, which is taken off the summer's direct-path bar.
 xrtap1 dirp tapp vss rppd w=2u l=349u b=0 ps=0.18u  $ 45 kOhm
 xrtap2 tapp tapn vss rppd w=2u l=77.6u b=0 ps=0.18u  $ 10 kOhm
 xrtap3 tapn dirn vss rppd w=2u l=349u b=0 ps=0.18u  $ 45 kOhm

@@ -162,9 +162,10 @@ proc bar_end_capacitance {length width} {
 }
 
 # Size the node capacitor for the summer pole.
-# The one-tenth tap's own 24.75 kOhm is part of the direct path, so its bar is
+# Each tap node sees its 45 kOhm arm to the driver in parallel with half of the
+# 10 kOhm middle bar, 4.5 kOhm, which is part of the direct path, so the bar is
 # that much shorter.
-set tap_source 24.75e3
+set tap_source [expr {1.0 / (1.0 / 45e3 + 1.0 / 5e3)}]
 set width 0.5
 set node_resistance [expr {1.0 / (1.0 / $summer_x1 + 1.0 / $summer_x2 + 1.0 / $summer_direct)}]
 set bars 0.0
