@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# DABIF model against the transistor loop on the first integrator's swing
+# DABIF model against the transistor loop on swing and decisions
 
 set here [file normalize [file dirname [info script]]]
 source [file join $here loop_rig.tcl]
@@ -20,31 +20,46 @@ if {[catch {
 set parameters [dict get $blocks parameters]
 puts "code = $code"
 
-# Read the retimed bit after every rising clock edge
-if {[catch {spectrum::wrdata loop_bits.txt} columns]} {
-    puts stderr "agreement: $columns"
+# Read the retimed bit after every rising clock edge, and the states and
+# summer node just before each edge
+set vdd $env(SIGNOFF_VDD)
+if {[catch {
+    lassign [spectrum::wrdata loop_bits.txt] times clock levels
+    set bits [spectrum::sample $times $clock $levels [expr {$vdd / 2.0}]]
+    lassign [spectrum::wrdata loop_states.txt 4] times clock x1 x2 summer
+    foreach name {x1 x2 summer} {
+        set $name [spectrum::at_edges $times $clock [set $name] [expr {$vdd / 2.0}] 1e-9]
+    }
+} message]} {
+    puts stderr "agreement: $message"
     exit 1
 }
-lassign $columns times clock levels
-set vdd $env(SIGNOFF_VDD)
-set bits [spectrum::sample $times $clock $levels [expr {$vdd / 2.0}]]
 
-# Replay through the model's loop filter.
+# Replay through the model's loop filter from the first measured cycle.
 # Model time counts periods from the first rising clock edge at 62.5 ns. The
 # bit read after edge m + 1 is the decision of edge m, which drives the DAC
-# from one period plus the retiming delay after edge m.
+# from one period plus the retiming delay after edge m and the direct path
+# from the comparator's decision on. The model starts from the transistors'
+# states at that edge and makes its own decisions, which drive nothing.
 set period 125e-9
 set first_edge 62.5e-9
+set first 32
+set cycles 288
+set decisions [lrange $bits 1 end]
+if {[llength $decisions] < $cycles || [llength $summer] < $cycles} {
+    puts stderr "agreement: the transistor run has [llength $decisions] decisions, $cycles needed"
+    exit 1
+}
 set replay [file join $env(SIGNOFF_DIR) replay_bits.txt]
 set handle [open $replay w]
-puts $handle [join [lrange $bits 1 end] \n]
+puts $handle [join $decisions \n]
 close $handle
 set tone [expr {33.0 * 8e6 / 256.0}]
-set result [model::run [dict remove $parameters full_scale] replay $replay \
+set result [model::run $parameters replay $replay \
     amplitude [expr {$vdd / 4.0}] frequency $tone \
     phase [expr {2.0 * acos(-1) * $tone * $first_edge}] noise_rms 0.0 \
-    release_time [expr {([dict get $loop release_at] - $first_edge) / $period}] \
-    cycles 288 first_measured 32]
+    first_cycle $first x1_init [lindex $x1 $first] x2_init [lindex $x2 $first] \
+    s_init [lindex $summer $first] cycles $cycles first_measured $first]
 
 # Compare the first integrator's peak over the measured cycles
 set transistor [dict get $loop int1_peak_v]
@@ -54,3 +69,10 @@ puts [format "model_int1_peak_v = %.4f" $model]
 puts [format "model_int2_peak_v = %.4f" [dict get $result x2_peak_v]]
 puts [format "transistor_int2_peak_v = %.4f" [dict get $loop int2_peak_v]]
 puts [format "int1_swing_error_pct = %.2f" [expr {100.0 * abs($model - $transistor) / $transistor}]]
+
+# Compare the decisions where the transistor summer is clear of the offset
+set last [expr {$cycles - 1}]
+set misses [model::decision_misses [dict get $result bits] [lrange $decisions $first $last] \
+    [lrange $summer $first $last] $model_rig::decision_threshold]
+puts "decision_edges = [dict get $misses edges]"
+puts "decision_misses = [dict get $misses misses]"

@@ -38,7 +38,8 @@ set stable [expr {max(0, $last_unstable + 1 - $burst_stop)}]
 set recovery -1
 for {set offset $stable} {$burst_stop + $offset + 256 <= [llength $bits]} {incr offset 8} {
     set first [expr {$burst_stop + $offset}]
-    set spectrum [spectrum::measure [lrange $bits $first [expr {$first + 255}]] 8e6 0.95e6 1.05e6]
+    set spectrum [spectrum::measure [lrange $bits $first [expr {$first + 255}]] 8e6 0.95e6 1.05e6 \
+        [expr {33 * 8e6 / 256}]]
     if {abs([dict get $spectrum tone_dbfs] + 6.0206) <= 1.0} {
         set recovery $offset
         break

@@ -48,12 +48,17 @@ xdut vdd 0 clk en inp inn trim0 trim1 trim2 trim3 bit valid dabif_modulator
 cbit bit 0 10f
 cvalid valid 0 10f
 
-.save v(clk) v(bit) v(valid) v(xdut.int_rst) v(xdut.sum1p) v(xdut.sum1n) v(xdut.xresonator.sum2p) v(xdut.xresonator.sum2n)
-+ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(clk) v(bit) v(valid) v(xdut.sum1p) v(xdut.sum1n) v(xdut.xresonator.sum2p) v(xdut.xresonator.sum2n)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn)
 
 * XSPICE cuts the truncation tolerance to 1 once the logic runs in Icarus, which
 * doubles the steps, so xtrtol keeps the default of 7.
 .option xtrtol=7
+
+* Integrate trapezoidally at the header's reltol of 1e-4. Gear damps the
+* resonator, and against a reltol 1e-5 reference it took more Newton
+* iterations and landed further off.
+.option method=trap
 .tran 1n {stop} 0 20n
 .control
 run
@@ -75,11 +80,13 @@ meas tran int2_peak_v max swing2 from=$&start to=$&stop
 * Data valid must be up before the measured window
 meas tran valid_at when v(valid)=$&half rise=1
 
-* Integrator release, for the model's replay
-meas tran release_at when v(xdut.int_rst)=$&half fall=1
-
-* Write the clock and bitstream for the spectrum
-linearize v(clk) v(bit)
+* Write the clock and bitstream for the spectrum, and the states and summer
+* node that the model's replay starts from and decides on
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+let summer = v(xdut.sump) - v(xdut.sumn)
+linearize v(clk) v(bit) x1 x2 summer
 wrdata loop_bits.txt v(clk) v(bit)
+wrdata loop_states.txt v(clk) x1 x2 summer
 .endc
 .end

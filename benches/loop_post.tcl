@@ -11,6 +11,7 @@ if {![string is integer -strict $cycles] || $cycles < 256} {
 }
 set settle 32
 set input_dbfs [expr {20.0 * log10(0.5)}]
+set tone_hz [expr {33 * $fs / 256}]
 
 # Read the clock and bit columns written by the deck
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
@@ -32,8 +33,9 @@ if {[llength $stream] < $settle + $cycles} {
 set record [expr {$cycles / 256 * 256}]
 set stream [lrange $stream $settle [expr {$settle + $record - 1}]]
 
-set result [spectrum::measure $stream $fs 0.95e6 1.05e6]
+set result [spectrum::measure $stream $fs 0.95e6 1.05e6 $tone_hz]
 puts [format "tone_dbfs = %.3f" [dict get $result tone_dbfs]]
 puts [format "tone_hz = %.0f" [dict get $result tone_hz]]
+puts [format "strongest_hz = %.0f" [dict get $result strongest_hz]]
 puts [format "sndr_db = %.2f" [dict get $result sndr_db]]
 puts [format "tone_error_db = %.3f" [expr {abs([dict get $result tone_dbfs] - $input_dbfs)}]]

@@ -29,12 +29,14 @@ proc notch_rig::loop {bench code cycles {edits {}}} {
     close $handle
 
     # Run the transient at the corner's temperature.
-    # At the start of a rising clock edge ngspice at times cuts the time step to
-    # its minimum and stops ("timestep too small"), in about one run of eleven.
-    # Such a run is repeated with a looser voltage tolerance, then also with the
-    # simulator's default relative tolerance; both stay far below the millivolts
-    # measured here. Any other failure, or a stop on the last tolerances, fails.
-    set tolerances [list {} {vntol=1e-5} {vntol=1e-5 reltol=1e-3}]
+    # Trapezoidal integration stopped with "timestep too small" at slow_cold,
+    # once during the bias start-up and once at a rising clock edge. Such a run
+    # is repeated with gear integration at the same reltol of 1e-4, then also
+    # with a voltage tolerance of 10 uV, far below the millivolts measured
+    # here. The relative tolerance is never loosened, because reltol 1e-3 moves
+    # the swings by about 2%. Any other failure, or a stop on the last
+    # settings, fails.
+    set tolerances [list {} {method=gear} {method=gear vntol=1e-5}]
     foreach options $tolerances {
         set attempt $deck
         if {$options ne ""} {
@@ -42,8 +44,8 @@ proc notch_rig::loop {bench code cycles {edits {}}} {
             set handle [open $deck]
             set body [read $handle]
             close $handle
-            if {![regsub -line {^\.option xtrtol=7$} $body ".option xtrtol=7\n.option $options" body]} {
-                error "the deck has no '.option xtrtol=7' line to add tolerances to"
+            if {![regsub -line {^\.option method=trap$} $body ".option $options" body]} {
+                error "the deck has no '.option method=trap' line to replace"
             }
             set handle [open $attempt w]
             puts -nonewline $handle $body
@@ -70,7 +72,7 @@ proc notch_rig::loop {bench code cycles {edits {}}} {
 
     # Read the deck's figures, each of which must have been measured
     set figures [dict create]
-    foreach name {vg_error_mv int1_peak_v int2_peak_v valid_at release_at} {
+    foreach name {vg_error_mv int1_peak_v int2_peak_v valid_at} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
             error "the deck printed no $name"
         }

@@ -55,6 +55,11 @@ vvg_s3n dacs3n 0 {vdd/2}
 vvg_s4p dacs4p 0 {vdd/2}
 vvg_s4n dacs4n 0 {vdd/2}
 
+* Shunt every node with 1 TOhm, as in the notch rig. Without it the operating
+* point of copy C stopped with "timestep too small" once the summer's bars
+* were resized.
+.option rshunt=1e12
+
 .tran 10n 3u
 .control
 run

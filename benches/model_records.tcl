@@ -21,9 +21,14 @@ for {set level -40} {$level <= 0} {incr level 2} {
 }
 set sweep [model::sweep $parameters $levels]
 set handle [open sndr_$corner.txt w]
-puts $handle "# level_dbfs sndr_db, model at $corner, 16384 samples, Hann, mean of four input phases"
-foreach {level sndr} [dict get $sweep table] {
-    puts $handle [format "%+4d %6.2f" $level $sndr]
+puts $handle "# level_dbfs sndr_db, model at $corner, 16384 samples, Hann, mean of [llength $model::phases] input phases"
+foreach row [dict get $sweep table] {
+    lassign $row level sndr failure
+    if {$failure eq ""} {
+        puts $handle [format "%+4d %6.2f" $level $sndr]
+    } else {
+        puts $handle [format "# %+4d %6.2f failed: %s" $level $sndr $failure]
+    }
 }
 close $handle
 puts [format "peak_sndr_db = %.2f" [dict get $sweep peak]]
@@ -32,15 +37,15 @@ puts "peak_level_dbfs = [dict get $sweep level]"
 # Spectrum of 65536 samples at the peak level, coherent tone, one phase
 set count 65536
 set frequency [expr {4 * $model::tone_bin * $model::fs / $count}]
-set result [model::run [dict remove $parameters full_scale] \
+set result [model::run $parameters \
     amplitude [expr {[dict get $parameters full_scale] * pow(10.0, [dict get $sweep level] / 20.0)}] \
     frequency $frequency phase 0.0 cycles $count seed $model::channel_noise_seed]
-set long [spectrum::windowed [dict get $result bits] $model::fs {*}$model::band]
+set long [spectrum::windowed [dict get $result bits] $model::fs {*}$model::band $frequency]
 puts [format "long_sndr_db = %.2f" [dict get $long sndr_db]]
 puts [format "long_tone_dbfs = %.2f" [dict get $long tone_dbfs]]
 
 # Write the spectrum from 0.5 to 1.5 MHz for the datasheet plot
-set wide [spectrum::windowed [dict get $result bits] $model::fs 0.5e6 1.5e6]
+set wide [spectrum::windowed [dict get $result bits] $model::fs 0.5e6 1.5e6 $frequency]
 set handle [open spectrum_$corner.txt w]
 puts $handle "# frequency_hz power_dbfs, model at $corner, 65536 samples, Hann"
 set bin [dict get $wide first_bin]

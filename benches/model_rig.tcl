@@ -9,6 +9,16 @@ namespace eval model_rig {
     # Input and DAC resistors of the first integrator (314.5 and 629 kOhm),
     # both 0.5 um rppd, so their ratio holds at every corner
     variable input_to_dac 0.5
+
+    # Differential output levels of the gain against swing, as in the model
+    variable swing_millivolts {25 100 200 300 400 500 600}
+
+    # Half of the 3.1% step of the trim code, in notch frequency
+    variable half_step_pct 1.56
+
+    # Summer level beyond which a replayed decision must agree, the
+    # comparator's 3-sigma offset budget
+    variable decision_threshold 5e-3
 }
 
 # Write a deck from a project template with this run's header and netlist
@@ -67,6 +77,7 @@ proc model_rig::measure {bench} {
     variable frequency
     variable pole_frequency
     variable input_to_dac
+    variable swing_millivolts
     set pi [expr {acos(-1)}]
     set w [expr {2.0 * $pi * $frequency}]
 
@@ -88,6 +99,17 @@ proc model_rig::measure {bench} {
     puts "$bench: output limit, DAC levels and direct-path step"
     set values [dict merge $values [figures [notch_rig::ngspice $deck] {limit_v k0_v dac_level_v}]]
     dict with values {}
+
+    # Loaded DC gain of each integrator against its output swing
+    set deck [write_deck model_swing.sp model_swing.sp [list {^\.param code=\d+$} $therm]]
+    puts "$bench: integrator gain against output swing"
+    set names {}
+    foreach integrator {1 2} {
+        foreach millivolts $swing_millivolts {
+            lappend names int${integrator}_gain_${millivolts}mv
+        }
+    }
+    set gains [figures [notch_rig::ngspice $deck] $names]
 
     # Comparator decision and the retiming flip-flop's clock to output
     set deck [write_deck comparator.sp model_comparator.sp [list {^\.endc$} [join {
@@ -128,6 +150,10 @@ proc model_rig::measure {bench} {
         limit $limit_v \
         noise_rms [expr {$input_noise * sqrt(1.0 / ($period * 2.0 * 100e3))}] \
         full_scale [expr {$::env(SIGNOFF_VDD) * $input_to_dac}]]
+    dict for {name value} $gains {
+        regexp {^int(\d)_gain_(\d+)mv$} $name -> integrator millivolts
+        dict set parameters gain${integrator}_${millivolts}mv $value
+    }
     dict create parameters $parameters code $code \
         notch_27c_pct [format %.3f [dict get $search error]] \
         q1 [format %.1f [expr {1.0 / $inverse_q1}]] \
@@ -148,8 +174,8 @@ proc model_rig::burst {parameters} {
     set stimulus [list amplitude [expr {[dict get $parameters full_scale] / 2.0}] \
         frequency [model::tone_hz] phase 0.0 cycles 16384 \
         burst_gain [expr {pow(10.0, 12.0 / 20.0)}] burst_start $start burst_length $length]
-    set bounded [model::run [dict remove $parameters full_scale] {*}$stimulus trace 1]
-    set unbounded [model::run [dict remove [dict replace $parameters limit 1e9] full_scale] \
+    set bounded [model::run $parameters {*}$stimulus trace 1]
+    set unbounded [model::run [dict replace $parameters limit 1e9] \
         {*}$stimulus first_measured [expr {$start + $length + 2048}]]
 
     # Find the last cycle with an integrator beyond the swing
@@ -171,7 +197,7 @@ proc model_rig::burst {parameters} {
     for {set offset $stable} {$end + $offset + $window <= [llength $bits]} {incr offset 16} {
         set first [expr {$end + $offset}]
         set spectrum [spectrum::windowed [lrange $bits $first [expr {$first + $window - 1}]] \
-            $model::fs {*}$model::band]
+            $model::fs {*}$model::band [model::tone_hz]]
         if {abs([dict get $spectrum tone_dbfs] + 6.0206) <= 1.0} {
             set recovery $offset
             break

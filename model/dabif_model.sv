@@ -5,10 +5,15 @@ module dabif_model;
   // Loop states, differential volts: integrators x1 and x2, summer node s.
   // Time is counted in clock periods (Ts = 1).
   //
-  //   x1' = Ts (g_in u + g_dac d + g_21 x2 - w0/Q1 x1)
-  //   x2' = Ts (g_12 x1 - w0/Q2 x2)
+  //   x1' = Ts (g_in u + g_dac d + g_21 x2 - w0/Q1 x1 - G1 (1/A1(x1) - 1/A1(0)) x1)
+  //   x2' = Ts (g_12 x1 - w0/Q2 x2 - G2 (1/A2(x2) - 1/A2(0)) x2)
   //   s'  = Ts (k1 x1 + k2 x2 + k0 q - s) / tau
   //   y[n] = sign(s(n) + offset),  d = L y on [n+D, n+1+D),  q = y on [n+tc, n+1+tc)
+  //
+  // Ai(x) is the loaded OTA's DC gain at a differential output x, and Gi the
+  // sum of the integrator's input gains (G1 = |g_in| + |g_dac| + |g_21|,
+  // G2 = |g_12|). The virtual-ground error x/A(x) leaks through the input
+  // resistors, and the small-signal part of that leak is already in Q.
 
   // Block parameters, SI units
   real period      = 125e-9;
@@ -29,6 +34,11 @@ module dabif_model;
   real excess      = 126e-9; // clock to DAC change, one period plus the retiming
   real limit       = 1e9;   // integrator output limit, differential V
 
+  // Loaded DC gain against differential output swing, V/V
+  real swing_points[7] = '{0.025, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6};
+  real gain1[7] = '{1e9, 1e9, 1e9, 1e9, 1e9, 1e9, 1e9};
+  real gain2[7] = '{1e9, 1e9, 1e9, 1e9, 1e9, 1e9, 1e9};
+
   // Stimulus
   real amplitude   = 0.0;   // IF input, differential peak V
   real frequency   = 1e6;
@@ -42,13 +52,13 @@ module dabif_model;
   // Replayed bitstream; the loop runs closed when replay_count is 0
   int  replay_count = 0;
   int  replay_bits[0:65535];
-  real release_time = 0.0;  // integrators held at zero before this time, periods
 
   // Results
   real x1 = 0.0, x2 = 0.0, s = 0.0;
   int  bits[0:65535];
   real x1_trace[0:65535];
   real x2_trace[0:65535];
+  real s_trace[0:65535];
   real x1_peak, x2_peak;
   int  clipped_cycles;
   int  last_clipped;
@@ -67,6 +77,18 @@ module dabif_model;
 
   function automatic real magnitude(real value);
     return (value < 0.0) ? -value : value;
+  endfunction
+
+  // Inverse gain at a swing, interpolated, and held beyond the table
+  function automatic real inverse_gain(real gain[7], real swing);
+    real x;
+    x = magnitude(swing);
+    if (x <= swing_points[0]) return 1.0 / gain[0];
+    for (int k = 1; k < 7; k++)
+      if (x <= swing_points[k])
+        return 1.0 / gain[k-1] + (1.0 / gain[k] - 1.0 / gain[k-1])
+               * (x - swing_points[k-1]) / (swing_points[k] - swing_points[k-1]);
+    return 1.0 / gain[6];
   endfunction
 
   function automatic real gaussian();
@@ -165,12 +187,15 @@ module dabif_model;
     for (int step = 0; step < segment_steps[index]; step++) begin
       u = input_at(t + 0.5 * h, cycle) + noise;
       b0 = period * (g_in * u + g_dac * d);
-      b2 = (replay_count > 0) ? 0.0 : period * k0 * q / tau;
+      b2 = period * k0 * q / tau;
       z0 = e[0][0] * x1 + e[0][1] * x2 + e[0][2] * s + f[0][0] * b0 + f[0][2] * b2;
       z1 = e[1][0] * x1 + e[1][1] * x2 + e[1][2] * s + f[1][0] * b0 + f[1][2] * b2;
       z2 = e[2][0] * x1 + e[2][1] * x2 + e[2][2] * s + f[2][0] * b0 + f[2][2] * b2;
-      x1 = z0;
-      x2 = z1;
+
+      // Add the leak of the gain lost at large swing
+      x1 = z0 - period * h * (magnitude(g_in) + magnitude(g_dac) + magnitude(g_21))
+                * (inverse_gain(gain1, x1) - 1.0 / gain1[0]) * x1;
+      x2 = z1 - period * h * magnitude(g_12) * (inverse_gain(gain2, x2) - 1.0 / gain2[0]) * x2;
       s  = z2;
       t += h;
 
@@ -179,10 +204,6 @@ module dabif_model;
       if (x1 < -limit) begin x1 = -limit; clipped = 1; end
       if (x2 > limit)  begin x2 = limit;  clipped = 1; end
       if (x2 < -limit) begin x2 = -limit; clipped = 1; end
-      if (t < release_time) begin
-        x1 = 0.0;
-        x2 = 0.0;
-      end
       if (measuring) begin
         if (magnitude(x1) > x1_peak) x1_peak = magnitude(x1);
         if (magnitude(x2) > x2_peak) x2_peak = magnitude(x2);
@@ -190,8 +211,10 @@ module dabif_model;
     end
   endtask
 
-  // Run the loop for a number of periods, measuring from cycle first_measured
-  task automatic run(input int cycles, input int first_measured);
+  // Run the loop from cycle first_cycle up to cycles, measuring from cycle
+  // first_measured. A replay may start late from states taken off the
+  // transistors, so time still counts from cycle 0.
+  task automatic run(input int first_cycle, input int cycles, input int first_measured);
     real t, noise, event_dac, event_direct, first_event, second_event;
     int  clipped;
     build_system();
@@ -207,13 +230,14 @@ module dabif_model;
     clipped_cycles = 0;
     last_clipped = -1;
     runaway = 0;
-    t = 0.0;
-    for (int n = 0; n < cycles; n++) begin
+    t = first_cycle;
+    for (int n = first_cycle; n < cycles; n++) begin
 
       // Decide on the rising edge
       bits[n] = (s + offset >= 0.0) ? 1 : -1;
       x1_trace[n] = x1;
       x2_trace[n] = x2;
+      s_trace[n] = s;
 
       // Integrate across the DAC and direct-path changes
       measuring = (n >= first_measured);

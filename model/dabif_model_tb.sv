@@ -8,8 +8,11 @@ module dabif_model_tb;
   dabif_model loop ();
 
   int    cycles = 16384;
+  int    first_cycle = 0;
   int    first_measured = 0;
   real   x1_init = 0.0;
+  real   x2_init = 0.0;
+  real   s_init = 0.0;
   string replay_file;
   longint unsigned seed;
 
@@ -38,16 +41,31 @@ module dabif_model_tb;
     `REAL_ARG(phase)
     `REAL_ARG(noise_rms)
     `REAL_ARG(burst_gain)
-    `REAL_ARG(release_time)
     `INT_ARG(burst_start)
     `INT_ARG(burst_length)
     `INT_ARG(substeps)
     void'($value$plusargs("cycles=%d", cycles));
+    // The simulator writes the target of an unmatched $value$plusargs whose
+    // format is built at run time, so each value lands only on a match
+    foreach (loop.swing_points[k]) begin
+      int millivolts;
+      real value;
+      millivolts = $rtoi(loop.swing_points[k] * 1000.0 + 0.5);
+      if ($value$plusargs($sformatf("gain1_%0dmv=%%f", millivolts), value)) loop.gain1[k] = value;
+      if ($value$plusargs($sformatf("gain2_%0dmv=%%f", millivolts), value)) loop.gain2[k] = value;
+    end
+    void'($value$plusargs("first_cycle=%d", first_cycle));
     void'($value$plusargs("first_measured=%d", first_measured));
     void'($value$plusargs("x1_init=%f", x1_init));
+    void'($value$plusargs("x2_init=%f", x2_init));
+    void'($value$plusargs("s_init=%f", s_init));
     if ($value$plusargs("seed=%d", seed)) loop.noise_state = seed ^ 64'h9E37_79B9_7F4A_7C15;
     if (cycles < 1 || cycles > 65536) begin
       $display("error: cycles must lie within 1 to 65536");
+      $finish;
+    end
+    if (first_cycle < 0 || first_cycle >= cycles || first_measured < first_cycle) begin
+      $display("error: first_cycle must lie within 0 to cycles - 1, and no later than first_measured");
       $finish;
     end
 
@@ -72,14 +90,16 @@ module dabif_model_tb;
 
     // Run and report
     loop.x1 = x1_init;
-    loop.run(cycles, first_measured);
+    loop.x2 = x2_init;
+    loop.s = s_init;
+    loop.run(first_cycle, cycles, first_measured);
     $write("bits ");
     for (int n = first_measured; n < cycles; n++)
       $write("%0d", (loop.bits[n] > 0) ? 1 : 0);
     $write("\n");
     if ($test$plusargs("trace"))
-      for (int n = 0; n < cycles; n++)
-        $display("state %0d %.12e %.12e", n, loop.x1_trace[n], loop.x2_trace[n]);
+      for (int n = first_cycle; n < cycles; n++)
+        $display("state %0d %.12e %.12e %.12e", n, loop.x1_trace[n], loop.x2_trace[n], loop.s_trace[n]);
     $display("x1_peak_v = %.6e", loop.x1_peak);
     $display("x2_peak_v = %.6e", loop.x2_peak);
     $display("clipped_cycles = %0d", loop.clipped_cycles);

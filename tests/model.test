@@ -57,6 +57,26 @@ test free-resonator-loss-decays {a positive Q damps the resonator and a negative
         [expr {hypot($c, $d) > 0.1}]
 } -result {1 1}
 
+# Gain against swing: with the gain halved beyond 100 mV, a state of 0.5 V
+# leaks at G/A0 and decays as exp(-G t / A0)
+proc swing_case {halved} {
+    global free period
+    set parameters [dict replace $free g_21 0.0 g_12 0.0 g_in 2e6 gain1_25mv 100.0]
+    foreach millivolts {100 200 300 400 500 600} {
+        dict set parameters gain1_${millivolts}mv [expr {100.0 / $halved}]
+    }
+    set trace [dict get [model::run $parameters x1_init 0.5 cycles 11 trace 1] trace]
+    lindex $trace 10 0
+}
+
+test swing-gain-leaks {a gain halved at large swing damps the state as exp(-G t / A0)} -body {
+    set expected [expr {0.5 * exp(-2e6 / 100.0 * 10 * $period)}]
+    set halved [swing_case 2.0]
+    set quartered [swing_case 4.0]
+    puts [format "gain against swing: %.6f V after 10 periods, %.6f V expected" $halved $expected]
+    list [near $halved $expected 1e-5] [expr {abs($quartered - $expected) > 1e-3}]
+} -result {1 1}
+
 # Replay a known bitstream through the loop filter.
 # With the DAC changing on the clock edge each period is a rotation by
 # pi/4 plus the response to a constant input c: (c/theta)(sin, 1 - cos).
@@ -125,8 +145,8 @@ test replay-catches-swapped-coupling {a swapped coupling sign changes the wavefo
 test ideal-loop-noise-shapes {the ideal loop at -6 dBFS reads its tone and an SNDR above 30 dB} -body {
     lassign [model::coefficients 4 38.0] c0 c1 c2
     set ideal [model::ideal 1.2 $c0 $c1 $c2 38.0]
-    set result [model::run [dict remove $ideal full_scale] amplitude 0.3 frequency [model::tone_hz] cycles 16384]
-    set spectrum [spectrum::windowed [dict get $result bits] 8e6 0.95e6 1.05e6]
+    set result [model::run $ideal amplitude 0.3 frequency [model::tone_hz] cycles 16384]
+    set spectrum [spectrum::windowed [dict get $result bits] 8e6 0.95e6 1.05e6 [model::tone_hz]]
     puts [format "ideal loop at -6 dBFS: tone %.2f dBFS, SNDR %.2f dB" \
         [dict get $spectrum tone_dbfs] [dict get $spectrum sndr_db]]
     list [near [dict get $spectrum tone_dbfs] -6.02 0.5] [expr {[dict get $spectrum sndr_db] > 30}] \
@@ -136,7 +156,7 @@ test ideal-loop-noise-shapes {the ideal loop at -6 dBFS reads its tone and an SN
 test reversed-dac-runs-away {a DAC of the wrong sign leaves the loop unstable} -body {
     lassign [model::coefficients 4 38.0] c0 c1 c2
     set ideal [model::ideal 1.2 $c0 $c1 $c2 38.0]
-    set result [model::run [dict remove [dict replace $ideal g_dac 1e6 limit 1.0] full_scale] \
+    set result [model::run [dict replace $ideal g_dac 1e6 limit 1.0] \
         amplitude 0.3 frequency [model::tone_hz] cycles 4096]
     expr {[dict get $result clipped_cycles] > 100}
 } -result 1
@@ -166,6 +186,113 @@ test integrator-negative-q {excess phase gives a negative Q of the right size} -
     lassign [model_rig::integrator $h_re $h_im $w0] measured inverse_q
     list [near [expr {$measured / $gain}] 1.0 1e-9] [near [expr {1.0 / $inverse_q}] -150.0 1e-6]
 } -result {1 1}
+
+# Block parameters of the locked corners, as the model bench printed them
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set root [file dirname [file dirname [file normalize [info script]]]]
+proc corners {} {
+    global cases
+    set handle [open [file join $cases model_corners.txt]]
+    set result [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        dict set result {*}$line
+    }
+    close $handle
+    return $result
+}
+
+# A bound of a row, read from the sign-off configuration that holds it
+proc row_bound {file name key} {
+    global root
+    set handle [open [file join $root signoff $file]]
+    set text [read $handle]
+    close $handle
+    if {![regexp "name = \"$name\"\n(\[^\\\[\]*)" $text -> body]
+        || ![regexp -line "^$key = (\\S+)$" $body -> value]} {
+        error "$file has no $key for the row $name"
+    }
+    return $value
+}
+
+set levels {}
+for {set level -40} {$level <= 0} {incr level 2} {
+    lappend levels $level
+}
+
+# A flipped x2 weight must fail the headline at every corner
+test x2-flipped-fails-every-corner {the x2 weight's sign flipped reads below the headline limit at each corner} -body {
+    set limit [row_bound dabif.limits.toml model_sndr min]
+    set verdicts {}
+    dict for {corner parameters} [corners] {
+        set flipped [dict replace $parameters k2 [expr {-[dict get $parameters k2]}]]
+        set sweep [model::sweep $flipped $levels]
+        lassign [lindex [dict get $sweep table] 0] level sndr failure
+        puts [format "x2 flipped at %s: peak %.2f dB, first failed level %s (%s)" \
+            $corner [dict get $sweep peak] [dict get $sweep first_failed] $failure]
+        lappend verdicts $corner [expr {[dict get $sweep peak] < $limit}]
+    }
+    set verdicts
+} -result {tt 1 slow_cold 1 fast_hot 1}
+
+test x2-right-passes-tt {the same parameters with the right sign reach the headline limit at tt} -body {
+    set limit [row_bound dabif.limits.toml model_sndr min]
+    set sweep [model::sweep [dict get [corners] tt] [lrange $levels end-2 end]]
+    puts [format "x2 right at tt: peak %.2f dB" [dict get $sweep peak]]
+    expr {[dict get $sweep peak] >= $limit}
+} -result 1
+
+# Replayed decisions against a reference loop, the model standing in for the
+# transistors
+proc decision_case {edits} {
+    set parameters [dict replace [dict get [corners] tt] noise_rms 0.0]
+    set tone [expr {33.0 * 8e6 / 256.0}]
+    set stimulus [list amplitude [expr {[dict get $parameters full_scale] / 2.0}] \
+        frequency $tone phase 0.3]
+    set reference [model::run [dict replace $parameters offset 0.0] {*}$stimulus cycles 288 trace 1]
+    set decisions [dict get $reference bits]
+    set path [makeFile [join $decisions \n] reference_bits.txt]
+    set summer [lmap state [dict get $reference trace] {lindex $state 2}]
+    lassign [lindex [dict get $reference trace] 32] x1 x2 s
+    set replay [model::run [dict replace $parameters {*}$edits] replay $path {*}$stimulus \
+        first_cycle 32 x1_init $x1 x2_init $x2 s_init $s cycles 288 first_measured 32]
+    model::decision_misses [dict get $replay bits] [lrange $decisions 32 end] \
+        [lrange $summer 32 end] 5e-3
+}
+
+test decisions-agree {the unchanged loop replays every clear decision} -body {
+    set limit [row_bound dabif.toml agreement_decisions max]
+    set result [decision_case {}]
+    puts "decisions, unchanged: $result, limit $limit"
+    expr {[dict get $result misses] <= $limit && [dict get $result edges] > 150}
+} -result 1
+
+test decisions-catch-flipped-x2 {a flipped x2 weight misses more decisions than the limit} -body {
+    set limit [row_bound dabif.toml agreement_decisions max]
+    set k2 [dict get [corners] tt k2]
+    set result [decision_case [list k2 [expr {-$k2}]]]
+    puts "decisions, x2 flipped: $result, limit $limit"
+    expr {[dict get $result misses] > $limit}
+} -result 1
+
+test decisions-catch-missing-direct-path {a removed direct path misses more decisions than the limit} -body {
+    set limit [row_bound dabif.toml agreement_decisions max]
+    set result [decision_case {k0 0.0}]
+    puts "decisions, no direct path: $result, limit $limit"
+    expr {[dict get $result misses] > $limit}
+} -result 1
+
+test decision-count-known {misses are counted only beyond the threshold} -body {
+    model::decision_misses {1 -1 1 1 -1} {1 1 -1 1 1} {0.01 0.002 -0.02 0.03 -0.004} 5e-3
+} -result {misses 1 edges 3}
+
+test decision-count-unequal {lists of unequal length are refused} -body {
+    model::decision_misses {1 -1} {1 -1 1} {0.1 0.1 0.1} 5e-3
+} -returnCodes error -match glob -result "*one length*"
+
+test decision-count-garbled {a decision that is not 1 or -1 is refused} -body {
+    model::decision_misses {1 0} {1 -1} {0.1 0.1} 5e-3
+} -returnCodes error -match glob -result "*not 1 or -1*"
 
 # Missing or garbled input
 test missing-binary-fails {a model that is not built fails the run} -body {

@@ -44,11 +44,35 @@ proc spectrum::band {fs low high count} {
     return $bins
 }
 
+# Bin of the input's own frequency, which must lie in the band
+proc spectrum::input_bin {tone_hz fs bins count} {
+    number $tone_hz "the input frequency"
+    set position [expr {$tone_hz * $count / double($fs)}]
+    set bin [expr {int(round($position))}]
+    if {$bin ni $bins} {
+        error "spectrum: the input at $tone_hz Hz lies outside the band"
+    }
+    list $bin [expr {$position - $bin}]
+}
+
+# Strongest bin among those listed, for reporting only
+proc spectrum::strongest {bins powers first} {
+    set peak [lindex $bins 0]
+    foreach bin $bins {
+        if {[lindex $powers $bin-$first] > [lindex $powers $peak-$first]} {
+            set peak $bin
+        }
+    }
+    return $peak
+}
+
 # Tone and in-band SNDR of a coherently sampled stream.
 # The stream is taken as full scale at 1, so a one-bit stream of +1 and -1
-# gives dBFS directly. The window is rectangular, so the tone must sit on a
-# bin (a whole number of cycles in the record) to avoid leakage.
-proc spectrum::measure {stream fs low high} {
+# gives dBFS directly. The tone is read at the bin of the input's frequency,
+# never at the strongest bin, because a loop in a limit cycle near fs/8 has
+# its strongest line away from the input. The window is rectangular, so the
+# input must sit on a bin (a whole number of cycles in the record).
+proc spectrum::measure {stream fs low high tone_hz} {
     set count [llength $stream]
     if {$count < 16} {
         error "spectrum: the stream has $count samples, at least 16 are needed"
@@ -60,6 +84,10 @@ proc spectrum::measure {stream fs low high} {
     set resolution [expr {double($fs) / $count}]
     if {[llength $bins] < 2} {
         error "spectrum: the band holds [llength $bins] bins, at least 2 are needed (use a longer record)"
+    }
+    lassign [input_bin $tone_hz $fs $bins $count] input_bin offset
+    if {abs($offset) > 1e-3} {
+        error "spectrum: the input at $tone_hz Hz is not on a bin of a $count-sample record"
     }
 
     # Transform the in-band bins only
@@ -78,13 +106,8 @@ proc spectrum::measure {stream fs low high} {
         lappend powers [expr {$amplitude * $amplitude / 2.0}]
     }
 
-    # Take the strongest bin as the tone and the rest as noise and distortion
-    set tone_index 0
-    for {set index 1} {$index < [llength $powers]} {incr index} {
-        if {[lindex $powers $index] > [lindex $powers $tone_index]} {
-            set tone_index $index
-        }
-    }
+    # Take the input's bin as the tone and the rest as noise and distortion
+    set tone_index [lsearch -exact $bins $input_bin]
     set tone [lindex $powers $tone_index]
     set noise 0.0
     for {set index 0} {$index < [llength $powers]} {incr index} {
@@ -92,62 +115,57 @@ proc spectrum::measure {stream fs low high} {
             set noise [expr {$noise + [lindex $powers $index]}]
         }
     }
-    if {$tone <= 0} {
+    if {$tone + $noise <= 0} {
         error "spectrum: the band holds no signal"
     }
     set floor 1e-30
+    set strongest [strongest $bins $powers [lindex $bins 0]]
     return [dict create \
-        tone_dbfs [expr {10.0 * log10(2.0 * $tone)}] \
-        tone_hz   [expr {[lindex $bins $tone_index] * $resolution}] \
-        sndr_db   [expr {10.0 * log10($tone / max($noise, $floor))}] \
-        bins      [llength $bins]]
+        tone_dbfs      [expr {10.0 * log10(max(2.0 * $tone, $floor))}] \
+        tone_hz        [expr {$input_bin * $resolution}] \
+        sndr_db        [expr {10.0 * log10(max($tone, $floor) / max($noise, $floor))}] \
+        strongest_hz   [expr {$strongest * $resolution}] \
+        bins           [llength $bins]]
 }
 
-# Read two signals that ngspice's wrdata wrote, each with its time column
-proc spectrum::wrdata {path} {
+# Read signals that ngspice's wrdata wrote, each with its time column.
+# Returns the times and one list for each signal.
+proc spectrum::wrdata {path {signals 2}} {
     if {![file exists $path]} {
         error "spectrum: $path is missing"
     }
+    set columns [expr {2 * $signals}]
     set times {}
-    set first {}
-    set second {}
+    set values [lrepeat $signals {}]
     set handle [open $path]
     while {[gets $handle line] >= 0} {
         if {[string trim $line] eq ""} continue
-        if {[llength $line] != 4} {
+        if {[llength $line] != $columns} {
             close $handle
             error "spectrum: unreadable line in $path: $line"
         }
-        lassign $line time a - b
-        lappend times $time
-        lappend first $a
-        lappend second $b
+        lappend times [lindex $line 0]
+        for {set signal 0} {$signal < $signals} {incr signal} {
+            lset values $signal end+1 [lindex $line [expr {2 * $signal + 1}]]
+        }
     }
     close $handle
-    list $times $first $second
+    list $times {*}$values
 }
 
-# Read a stream off simulated waveforms, one value per rising clock edge.
-# Each bit is taken half a period after its edge, where the retimed output has
-# settled and is still far from the next edge.
-proc spectrum::sample {times clock bits threshold} {
+# Rising edges of a clock, found by linear interpolation
+proc spectrum::rising_edges {times clock threshold} {
     set count [llength $times]
-    if {$count < 3 || [llength $clock] != $count || [llength $bits] != $count} {
-        error "spectrum: times, clock and bits must be lists of one length (3 or more)"
-    }
     number $threshold "the threshold"
     set previous_time -inf
-    foreach time $times level $clock bit $bits {
+    foreach time $times level $clock {
         number $time "a time"
         number $level "a clock level"
-        number $bit "a bit level"
         if {$time < $previous_time} {
             error "spectrum: the times go backwards at $time"
         }
         set previous_time $time
     }
-
-    # Find the rising edges by linear interpolation
     set edges {}
     for {set index 1} {$index < $count} {incr index} {
         set before [lindex $clock [expr {$index - 1}]]
@@ -161,6 +179,21 @@ proc spectrum::sample {times clock bits threshold} {
     if {[llength $edges] < 2} {
         error "spectrum: the clock has fewer than two rising edges"
     }
+    return $edges
+}
+
+# Read a stream off simulated waveforms, one value per rising clock edge.
+# Each bit is taken half a period after its edge, where the retimed output has
+# settled and is still far from the next edge.
+proc spectrum::sample {times clock bits threshold} {
+    set count [llength $times]
+    if {$count < 3 || [llength $clock] != $count || [llength $bits] != $count} {
+        error "spectrum: times, clock and bits must be lists of one length (3 or more)"
+    }
+    foreach bit $bits {
+        number $bit "a bit level"
+    }
+    set edges [rising_edges $times $clock $threshold]
 
     # Sample half a period after each edge that has a successor
     set stream {}
@@ -173,6 +206,36 @@ proc spectrum::sample {times clock bits threshold} {
         lappend stream [expr {[lindex $bits $index] >= $threshold ? 1 : -1}]
     }
     return $stream
+}
+
+# Value of a signal a lead time before each rising clock edge, interpolated
+# linearly. The lead keeps the reading clear of what the edge itself kicks.
+proc spectrum::at_edges {times clock signal threshold lead} {
+    set count [llength $times]
+    if {$count < 3 || [llength $clock] != $count || [llength $signal] != $count} {
+        error "spectrum: times, clock and signal must be lists of one length (3 or more)"
+    }
+    number $lead "the lead"
+    foreach value $signal {
+        number $value "a signal level"
+    }
+    set values {}
+    set index 0
+    foreach edge [rising_edges $times $clock $threshold] {
+        set when [expr {$edge - $lead}]
+        if {$when < [lindex $times 0]} {
+            error "spectrum: the edge at $edge s comes less than the lead after the first time"
+        }
+        while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $when} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $signal $index]
+        set v1 [lindex $signal [expr {$index + 1}]]
+        lappend values [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0) : $v0}]
+    }
+    return $values
 }
 
 # Periodic window of a given length, with its sum of squares
@@ -349,9 +412,10 @@ proc spectrum::fft {real imaginary stages last} {
 }
 
 # Tone and in-band SNDR of a long record through a window and an FFT.
-# The tone is the strongest in-band bin together with tone_bins bins each side
-# of it, so that a tone off the bin centre keeps the power its window spreads.
-proc spectrum::windowed {stream fs low high args} {
+# The tone is the bin of the input's frequency together with tone_bins bins
+# each side of it, so that a tone off the bin centre keeps the power its
+# window spreads.
+proc spectrum::windowed {stream fs low high tone_hz args} {
     variable windows
     variable default_tone_bins
 
@@ -398,6 +462,7 @@ proc spectrum::windowed {stream fs low high args} {
     if {[llength $bins] < $needed} {
         error "spectrum: the band holds [llength $bins] bins, at least $needed are needed with tone_bins $tone_bins (use a longer record)"
     }
+    set peak [lindex [input_bin $tone_hz $fs $bins $count] 0]
 
     # Window the record and pack even and odd samples as one complex sequence
     # of half the length, in bit-reversed order. Checking every sample first
@@ -450,13 +515,7 @@ proc spectrum::windowed {stream fs low high args} {
         lappend powers [expr {$scale * ($xr * $xr + $xi * $xi)}]
     }
 
-    # Take the strongest in-band bin as the tone
-    set peak [lindex $bins 0]
-    foreach bin $bins {
-        if {[lindex $powers $bin-$first] > [lindex $powers $peak-$first]} {
-            set peak $bin
-        }
-    }
+    # Take the input's bin and its neighbours as the tone
     set tone 0.0
     for {set bin [expr {max($first, $peak - $tone_bins)}]} {$bin <= min($final, $peak + $tone_bins)} {incr bin} {
         set tone [expr {$tone + [lindex $powers $bin-$first]}]
@@ -473,15 +532,16 @@ proc spectrum::windowed {stream fs low high args} {
         }
         error "spectrum: the spectrum is not finite"
     }
-    if {$tone <= 0} {
+    if {$tone + $noise <= 0} {
         error "spectrum: the band holds no signal"
     }
     set floor 1e-30
     return [dict create \
-        tone_dbfs [expr {10.0 * log10(2.0 * $tone)}] \
-        tone_hz   [expr {$peak * $resolution}] \
-        sndr_db   [expr {10.0 * log10($tone / max($noise, $floor))}] \
-        bins      [llength $bins] \
-        first_bin $first \
-        powers    $powers]
+        tone_dbfs    [expr {10.0 * log10(max(2.0 * $tone, $floor))}] \
+        tone_hz      [expr {$peak * $resolution}] \
+        sndr_db      [expr {10.0 * log10(max($tone, $floor) / max($noise, $floor))}] \
+        strongest_hz [expr {[strongest $bins $powers $first] * $resolution}] \
+        bins         [llength $bins] \
+        first_bin    $first \
+        powers       $powers]
 }
