@@ -14,7 +14,7 @@ KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdc
 KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
-.PHONY: all loop logic model flow records burst plots layout extracted plot netlist coefficients test test-tools blocks crossed long signoff pending clean
+.PHONY: all loop logic model flow records burst levels plots layout extracted plot netlist coefficients test test-tools blocks crossed long signoff pending clean
 
 # Run the modulator at typical and print its tone and SNDR
 all: loop
@@ -120,6 +120,26 @@ long: logic extracted
 	  signoff sim $(LONG_CONFIG) loop_long --corner $$corner --samples 0 --out build/long/$$corner > build/long/$$corner.log 2>&1 & \
 	done; wait
 	grep -h '^loop_long' build/long/*.log | tee build/long/results.txt
+
+# Run the loop at 0 dBFS and -2 dBFS at each corner, outside CI, where the
+# model's peak falls
+LEVEL_CONFIG := build/level/dabif_level.toml
+LEVEL_BENCHES := full_scale:0 two_below:-2
+levels: logic extracted
+	mkdir -p build/level
+	{ cat $(SIGNOFF_CONFIG); \
+	  for pair in $(LEVEL_BENCHES); do \
+	    printf '\n[[bench]]\nname = "loop_%s"\ncommand = "tclsh benches/loop.tcl 256 %s"\n' $${pair%%:*} $${pair#*:}; \
+	    sed -n '/^name = "loop"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 180\n'; \
+	  done; } > $(LEVEL_CONFIG)
+	for corner in tt slow_cold fast_hot; do \
+	  for pair in $(LEVEL_BENCHES); do \
+	    bench=loop_$${pair%%:*}; \
+	    signoff sim $(LEVEL_CONFIG) $$bench --corner $$corner --samples 0 \
+	      --out build/level/$${corner}_$$bench > build/level/$${corner}_$$bench.log 2>&1 & \
+	  done; \
+	done; wait
+	grep -H -E '^loop_|stopped|failed|exited' build/level/*.log | tee build/level/results.txt
 
 # Run the model's long records at every corner, outside CI, and collect their
 # figures, failures too, in doc/model_records.txt

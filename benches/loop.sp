@@ -25,10 +25,12 @@ rclk clk_source clk 100
 ven en_source 0 pwl(0 0 150n 0 150.1n {vdd})
 ren en_source en 100
 
-* IF input at -6 dBFS: VDD/4 differential peak, 1 kOhm source on each leg
+* IF input at -6 dBFS: VDD/4 differential peak, 1 kOhm source on each leg.
+* benches/loop.tcl replaces the level for runs at other levels.
+.param level_dbfs=-6.0206
 vcm if_cm 0 pwl(0 0 100n {vdd/2})
-vinp inp_source if_cm sin(0 {vdd/8} {tone})
-vinn inn_source if_cm sin(0 {-vdd/8} {tone})
+vinp inp_source if_cm sin(0 {vdd/4*pow(10, level_dbfs/20)} {tone})
+vinn inn_source if_cm sin(0 {-vdd/4*pow(10, level_dbfs/20)} {tone})
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 

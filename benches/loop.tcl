@@ -9,10 +9,13 @@ set root $notch_rig::root
 # Work in the run folder, where the deck writes its bitstream
 cd $env(SIGNOFF_DIR)
 
-# Take the measured record length, 256 cycles unless given
+# Take the measured record length, 256 cycles unless given, and the input
+# level, -6 dBFS unless given
 set cycles [expr {[llength $argv] ? [lindex $argv 0] : 256}]
-if {![string is integer -strict $cycles] || $cycles < 256} {
-    puts stderr "usage: loop.tcl ?CYCLES?"
+set level [expr {[llength $argv] > 1 ? [lindex $argv 1] : 20.0 * log10(0.5)}]
+if {![string is integer -strict $cycles] || $cycles < 256 || ![string is double -strict $level]
+    || $level > 0 || [llength $argv] > 2} {
+    puts stderr "usage: loop.tcl ?CYCLES? ?LEVEL_DBFS?"
     exit 2
 }
 
@@ -22,7 +25,8 @@ set code [dict get $search code]
 puts "loop: trim code $code, [format %+.2f [dict get $search error]]% at 27 C"
 
 # Run the transient
-if {[catch {notch_rig::loop loop $code $cycles} figure]} {
+set edits [list {^\.param level_dbfs=\S+$} ".param level_dbfs=$level"]
+if {[catch {notch_rig::loop loop $code $cycles $edits} figure]} {
     puts stderr "loop: $figure"
     exit 1
 }
@@ -33,7 +37,7 @@ puts "int2_peak_v = [dict get $figure int2_peak_v]"
 puts [format "valid_us = %.3f" [expr {[dict get $figure valid_at] * 1e6}]]
 
 # Measure the bitstream's tone and SNDR
-if {[catch {exec tclsh [file join $here loop_post.tcl] $cycles 2>@1} output]} {
+if {[catch {exec tclsh [file join $here loop_post.tcl] $cycles $level 2>@1} output]} {
     puts stderr "loop: $output"
     exit 1
 }

@@ -5,12 +5,12 @@ source [file join [file dirname [info script]] .. tools spectrum.tcl]
 
 set fs 8e6
 set cycles [expr {[llength $argv] ? [lindex $argv 0] : 256}]
-if {![string is integer -strict $cycles] || $cycles < 256} {
-    puts stderr "usage: loop_post.tcl ?CYCLES?, at least 256"
+set input_dbfs [expr {[llength $argv] > 1 ? [lindex $argv 1] : 20.0 * log10(0.5)}]
+if {![string is integer -strict $cycles] || $cycles < 256 || ![string is double -strict $input_dbfs]} {
+    puts stderr "usage: loop_post.tcl ?CYCLES? ?LEVEL_DBFS?, at least 256 cycles"
     exit 2
 }
 set settle 32
-set input_dbfs [expr {20.0 * log10(0.5)}]
 set tone_hz [expr {33 * $fs / 256}]
 
 # Read the clock and bit columns written by the deck

@@ -34,6 +34,29 @@ close $handle
 puts [format "peak_sndr_db = %.2f" [dict get $sweep peak]]
 puts "peak_level_dbfs = [dict get $sweep level]"
 
+# Spread of the figure at the peak level over twelve sets of noise seeds
+set means {}
+set singles {}
+set base $model::channel_noise_seed
+for {set set_index 0} {$set_index < 12} {incr set_index} {
+    set model::channel_noise_seed [expr {$base + 1000 * $set_index}]
+    set figures [model::level_sndr $parameters [dict get $sweep level]]
+    lappend means [dict get $figures sndr]
+    lappend singles {*}[dict get $figures records]
+}
+set model::channel_noise_seed $base
+set mean [expr {[tcl::mathop::+ {*}$means] / [llength $means]}]
+set variance 0.0
+foreach value $means {
+    set variance [expr {$variance + ($value - $mean) ** 2 / ([llength $means] - 1)}]
+}
+puts [format "spread_mean_sndr_db = %.2f" $mean]
+puts [format "spread_std_db = %.2f" [expr {sqrt($variance)}]]
+puts [format "spread_min_mean_db = %.2f" [tcl::mathfunc::min {*}$means]]
+puts [format "spread_max_mean_db = %.2f" [tcl::mathfunc::max {*}$means]]
+puts [format "spread_min_record_db = %.2f" [tcl::mathfunc::min {*}$singles]]
+puts [format "spread_max_record_db = %.2f" [tcl::mathfunc::max {*}$singles]]
+
 # Spectrum of 65536 samples at the peak level, coherent tone, one phase
 set count 65536
 set frequency [expr {4 * $model::tone_bin * $model::fs / $count}]

@@ -25,7 +25,8 @@ foreach corner {tt slow_cold fast_hot} {
     set text [read $handle]
     close $handle
     set missing {}
-    foreach name {peak_sndr_db peak_level_dbfs long_sndr_db long_tone_dbfs} {
+    foreach name {peak_sndr_db peak_level_dbfs spread_mean_sndr_db spread_std_db spread_min_mean_db
+            spread_max_mean_db spread_min_record_db spread_max_record_db long_sndr_db long_tone_dbfs} {
         if {[regexp -line "^$name = (\\S+)$" $text -> value]} {
             lappend lines "$name = $value"
         } else {

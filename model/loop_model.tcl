@@ -81,7 +81,8 @@ proc model::tone_hz {} {
 # is 10 dB or more, because below that the in-band noise and idle tones next
 # to the input move a healthy loop's reading by more than 1 dB (1.4 dB at
 # -40 dBFS with the notch 1.56% low at tt), and such a level cannot hold the
-# peak. The reason is returned with the SNDR, which is still the mean.
+# peak. The reason is returned with the SNDR, which is still the mean, and
+# each record's own SNDR.
 proc model::level_sndr {parameters level args} {
     variable fs
     variable band
@@ -90,7 +91,7 @@ proc model::level_sndr {parameters level args} {
     variable channel_noise_seed
     variable tone_judged_db
     set full_scale [dict get $parameters full_scale]
-    set sum 0.0
+    set records {}
     set index 0
     set failure {}
     set tone_errors {}
@@ -100,7 +101,7 @@ proc model::level_sndr {parameters level args} {
             frequency [tone_hz] phase $phase cycles $record \
             seed [expr {$channel_noise_seed + $index}] {*}$args]
         set spectrum [spectrum::windowed [dict get $result bits] $fs {*}$band [tone_hz]]
-        set sum [expr {$sum + [dict get $spectrum sndr_db]}]
+        lappend records [dict get $spectrum sndr_db]
         lappend tone_errors [list [expr {[dict get $spectrum tone_dbfs] - $level}] \
             [dict get $spectrum strongest_hz]]
         incr index
@@ -113,7 +114,7 @@ proc model::level_sndr {parameters level args} {
             set failure "integrator at its limit on [dict get $result clipped_cycles] cycles"
         }
     }
-    set sndr [expr {$sum / [llength $phases]}]
+    set sndr [expr {[tcl::mathop::+ {*}$records] / [llength $records]}]
 
     # Check the tone of each phase
     if {$failure eq "" && $sndr >= $tone_judged_db} {
@@ -126,7 +127,7 @@ proc model::level_sndr {parameters level args} {
             }
         }
     }
-    dict create sndr $sndr failure $failure
+    dict create sndr $sndr failure $failure records $records
 }
 
 # Sweep levels from the lowest up and return the table and the peak as a
