@@ -46,8 +46,8 @@ set first_edge 62.5e-9
 set first 32
 set cycles 288
 set decisions [lrange $bits 1 end]
-if {[llength $decisions] < $cycles || [llength $summer] < $cycles} {
-    puts stderr "agreement: the transistor run has [llength $decisions] decisions, $cycles needed"
+if {[llength $decisions] < $cycles - 1 || [llength $summer] < $cycles} {
+    puts stderr "agreement: the transistor run has [llength $decisions] decisions, [expr {$cycles - 1}] needed"
     exit 1
 }
 set replay [file join $env(SIGNOFF_DIR) replay_bits.txt]
@@ -70,9 +70,11 @@ puts [format "model_int2_peak_v = %.4f" [dict get $result x2_peak_v]]
 puts [format "transistor_int2_peak_v = %.4f" [dict get $loop int2_peak_v]]
 puts [format "int1_swing_error_pct = %.2f" [expr {100.0 * abs($model - $transistor) / $transistor}]]
 
-# Compare the decisions where the transistor summer is clear of the offset
-set last [expr {$cycles - 1}]
-set misses [model::decision_misses [dict get $result bits] [lrange $decisions $first $last] \
-    [lrange $summer $first $last] $model_rig::decision_threshold]
+# Compare the decisions where the transistor summer is clear of the offset.
+# The run ends before the last edge's decision is retimed, so that edge is
+# left out.
+set last [expr {$cycles - 2}]
+set misses [model::decision_misses [lrange [dict get $result bits] 0 end-1] \
+    [lrange $decisions $first $last] [lrange $summer $first $last] $model_rig::decision_threshold]
 puts "decision_edges = [dict get $misses edges]"
 puts "decision_misses = [dict get $misses misses]"
