@@ -21,8 +21,11 @@ Cvcm vcm 0 0.1p
 xrn 0 ready 0 0 sg13_lv_nmos w=1.68u l=0.13u ng=1 as=0.57p ad=0.57p ps=4.04u pd=4.04u
 xrp vdd ready vdd vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 as=0.43p ad=0.43p ps=3.2u pd=3.2u
 
-.save v(ready) i(Vib1)
+.save v(vdd) v(ready) i(Vib1)
 .tran 2n 60u
+
+* find the supply at which ready rises, at the logic's threshold
+.meas tran ready_vdd find v(vdd) when v(ready)={vdd/2} rise=1
 
 * compare 2 us after the ramp with the end of a 60 us run
 .meas tran ib_check find i(Vib1) at=12u

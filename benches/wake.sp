@@ -3,30 +3,40 @@
 .include ../circuit/dabif_modulator.sp
 
 .param fs=8e6 period={1/fs}
+.param ramp=10u ramp_case={100*period}
 .csparam half={vdd/2}
+.csparam supply_95={0.95*vdd}
 .csparam period={period}
+.csparam ramp_case={ramp_case}
 
-* Supply and inputs ramped from zero, so the operating point is the unpowered one
-.include supply_ramp.sp
+* Ramp the supply from zero over 10 us
+* The ramp case runs first, from the unpowered state, and the two phases of en
+* follow at full supply from ramp_case on.
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * Clock through 100 Ohm with 100 ps edges, rising at 62.5 ns + n * 125 ns
-vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+* Its swing follows the supply, as that of a clock buffer on the same rail.
+vclk clk_unit 0 pulse(0 1 {period/2} 100p 100p {period/2-100p} {period})
+bclk clk_source 0 v=v(vdd)*v(clk_unit)
 rclk clk_source clk 100
 
-* Enable twice, once just after a rising clock edge and once just before one.
-* The macro is powered down between the two, so the second wake-up also shows
-* that a re-enable starts from reset.
-ven en_source 0 pwl(0 0 {4.5*period+1n} 0 {4.5*period+1.1n} {vdd} {24.5*period} {vdd}
-+ {24.5*period+0.1n} 0 {29.5*period-2n} 0 {29.5*period-1.9n} {vdd})
+* Enable tied to the supply through the ramp case, then twice at full supply
+* The macro is powered down after the ramp case and between the two phases.
+* The first phase starts just after a rising clock edge and the second just
+* before one, so the second wake-up also shows that a re-enable starts from
+* reset.
+ven en_source 0 pwl(0 0 {ramp} {vdd} {ramp_case} {vdd} {ramp_case+0.1n} 0
++ {ramp_case+4.5*period+1n} 0 {ramp_case+4.5*period+1.1n} {vdd} {ramp_case+24.5*period} {vdd}
++ {ramp_case+24.5*period+0.1n} 0 {ramp_case+29.5*period-2n} 0 {ramp_case+29.5*period-1.9n} {vdd})
 ren en_source en 100
 
-* IF input at its common mode through 1 kOhm
-vif if_source 0 pwl(0 0 100n {vdd/2})
+* IF input at its common mode through 1 kOhm, following the supply
+vif if_source 0 pwl(0 0 {ramp} {vdd/2})
 rinp if_source inp 1k
 rinn if_source inn 1k
 
 * Mid trim code through 100 Ohm
-vtrim_high trim_high 0 pwl(0 0 100n {vdd})
+vtrim_high trim_high 0 pwl(0 0 {ramp} {vdd})
 rtrim0 trim_high trim0 100
 rtrim1 trim_high trim1 100
 rtrim2 trim_high trim2 100
@@ -36,37 +46,81 @@ xdut vdd 0 clk en inp inn trim0 trim1 trim2 trim3 bit valid dabif_modulator
 cbit bit 0 10f
 cvalid valid 0 10f
 
-.save v(en) v(valid) v(xdut.int_rst) v(xdut.x1p) v(xdut.x1n) @n.xdut.xbias.xo1.nsg13_lv_pmos[ids]
-.tran 1n {52*period} 0 20n
+.save v(vdd) v(en) v(valid) v(xdut.ready) v(xdut.int_rst) v(xdut.x1p) v(xdut.x1n)
++ @n.xdut.xbias.xo1.nsg13_lv_pmos[ids]
+.tran 1n {ramp_case+52*period} 0 20n
 .control
 run
 
-* Time each enable to its data valid
-meas tran en_a when v(en)=$&half rise=1
-meas tran valid_a_at when v(valid)=$&half rise=1
-meas tran en_b when v(en)=$&half rise=2
-meas tran valid_b_at when v(valid)=$&half rise=2
+* Each event time starts at a value that fails its figure, because a
+* measure that misses its event keeps the value it had. A data valid found
+* after its own case has ended is moved 1 s later for the same reason.
+let off_ramp = $&ramp_case
+let off_a = off_ramp + 24.5 * $&period
+let end_at = off_ramp + 52 * $&period
+let bias_current = @n.xdut.xbias.xo1.nsg13_lv_pmos[ids]
+
+* Time the supply ramp to data valid
+let supply_at = -1
+let ready_ramp_at = 1
+let valid_ramp_at = 1
+meas tran supply_at when v(vdd)=$&supply_95 rise=1
+meas tran ready_ramp_at when v(xdut.ready)=$&half rise=1
+meas tran valid_ramp_at when v(valid)=$&half rise=1
+let ready_ramp_at = ready_ramp_at + (ready_ramp_at gt off_ramp)
+let valid_ramp_at = valid_ramp_at + (valid_ramp_at gt off_ramp)
+let valid_ramp_us = (valid_ramp_at - supply_at) * 1e6
+let ready_ramp_vdd = 0
+let valid_ramp_vdd = 0
+meas tran ready_ramp_vdd find v(vdd) at=ready_ramp_at
+meas tran valid_ramp_vdd find v(vdd) at=valid_ramp_at
+print valid_ramp_us ready_ramp_vdd valid_ramp_vdd
+
+* Time each enable at full supply to its data valid
+let en_a = -1
+let en_b = -1
+let valid_a_at = 1
+let valid_b_at = 1
+meas tran en_a when v(en)=$&half rise=1 td=$&off_ramp
+meas tran en_b when v(en)=$&half rise=2 td=$&off_ramp
+meas tran valid_a_at when v(valid)=$&half rise=1 td=$&en_a
+meas tran valid_b_at when v(valid)=$&half rise=1 td=$&en_b
+let valid_a_at = valid_a_at + (valid_a_at gt off_a)
 let valid_after_us = (valid_a_at - en_a) * 1e6
 let valid_before_us = (valid_b_at - en_b) * 1e6
-let valid_us = 0.5 * (valid_after_us + valid_before_us) + 0.5 * abs(valid_after_us - valid_before_us)
-print valid_after_us valid_before_us valid_us
+print valid_after_us valid_before_us
+
+* Take the latest of the three
+let valid_phases_us = 0.5 * (valid_after_us + valid_before_us) + 0.5 * abs(valid_after_us - valid_before_us)
+let valid_us = 0.5 * (valid_phases_us + valid_ramp_us) + 0.5 * abs(valid_phases_us - valid_ramp_us)
+print valid_us
 
 * Bias error when data valid rises, against the current settled before each power-down or the end
-let off_at = 24.5 * $&period
-let settled_a = off_at - 0.3u
-let end_at = 52 * $&period
+let settled_ramp = off_ramp - 0.3u
+let settled_a = off_a - 0.3u
 let settled_b = end_at - 0.3u
-meas tran bias_a_final avg @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] from=$&settled_a to=$&off_at
-meas tran bias_b_final avg @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] from=$&settled_b to=$&end_at
-meas tran bias_a_valid find @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] at=$&valid_a_at
-meas tran bias_b_valid find @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] at=$&valid_b_at
-let error_a = abs(bias_a_valid - bias_a_final) / abs(bias_a_final) * 100
-let error_b = abs(bias_b_valid - bias_b_final) / abs(bias_b_final) * 100
-let bias_error_pct = 0.5 * (error_a + error_b) + 0.5 * abs(error_a - error_b)
-print bias_error_pct
+let bias_ramp_final = 1e-30
+let bias_a_final = 1e-30
+let bias_b_final = 1e-30
+let bias_ramp_valid = 0
+let bias_a_valid = 0
+let bias_b_valid = 0
+meas tran bias_ramp_final avg bias_current from=$&settled_ramp to=$&off_ramp
+meas tran bias_a_final avg bias_current from=$&settled_a to=$&off_a
+meas tran bias_b_final avg bias_current from=$&settled_b to=$&end_at
+meas tran bias_ramp_valid find bias_current at=$&valid_ramp_at
+meas tran bias_a_valid find bias_current at=$&valid_a_at
+meas tran bias_b_valid find bias_current at=$&valid_b_at
+let bias_ramp_error_pct = abs(bias_ramp_valid - bias_ramp_final) / (abs(bias_ramp_final) + 1e-30) * 100
+let bias_after_error_pct = abs(bias_a_valid - bias_a_final) / (abs(bias_a_final) + 1e-30) * 100
+let bias_before_error_pct = abs(bias_b_valid - bias_b_final) / (abs(bias_b_final) + 1e-30) * 100
+let error_phases = 0.5 * (bias_after_error_pct + bias_before_error_pct) + 0.5 * abs(bias_after_error_pct - bias_before_error_pct)
+let bias_error_pct = 0.5 * (error_phases + bias_ramp_error_pct) + 0.5 * abs(error_phases - bias_ramp_error_pct)
+print bias_ramp_error_pct bias_after_error_pct bias_before_error_pct bias_error_pct
 
-* First integrator held at zero during the first reset
-meas tran release when v(xdut.int_rst)=$&half fall=1
+* First integrator held at zero during the first reset at full supply
+let release = 1
+meas tran release when v(xdut.int_rst)=$&half fall=1 td=$&en_a
 let hold_from = en_a + 0.6u
 let swing = abs(v(xdut.x1p) - v(xdut.x1n))
 meas tran reset_swing max swing from=$&hold_from to=$&release
@@ -74,8 +128,17 @@ let int1_reset_mv = reset_swing * 1000
 let release_us = (release - en_a) * 1e6
 print int1_reset_mv release_us
 
-* Write the waveforms for the datasheet's wake-up plot
-let bias_ua = @n.xdut.xbias.xo1.nsg13_lv_pmos[ids] * 1e6
-wrdata wake_waves.txt v(en) v(valid) v(xdut.int_rst) bias_ua
+* Write the phases of en for the datasheet's wake-up plot, on their own timeline
+* The window opens one period after the power-down that ends the ramp case, once
+* valid, the integrator reset and the bias have settled at their off levels.
+let first = mean(time lt (off_ramp + $&period)) * length(time)
+let last = length(time) - 1
+let phase_time = time[first,last] - off_ramp
+let en_wave = v(en)[first,last]
+let valid_wave = v(valid)[first,last]
+let reset_wave = v(xdut.int_rst)[first,last]
+let bias_ua = bias_current[first,last] * 1e6
+setscale phase_time
+wrdata wake_waves.txt en_wave valid_wave reset_wave bias_ua
 .endc
 .end

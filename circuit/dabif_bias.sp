@@ -35,24 +35,40 @@ xo2 ib_ota2 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.6
 * divide the supply
 xdivp div_top en_n vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ on-resistance close to xdivn
 xr1 div_top div_upper vss rppd w=0.5u l=144u b=0 ps=0.18u  $ 4 x 75 kOhm, 4 uA
-xr2 div_upper vcm vss rppd w=0.5u l=144u b=0 ps=0.18u
-xr3 vcm div_lower vss rppd w=0.5u l=144u b=0 ps=0.18u
+xr2a div_upper div_upper_mid vss rppd w=0.5u l=72u b=0 ps=0.18u  $ split as xr3, keeps the divider symmetric about vcm
+xr2b div_upper_mid vcm vss rppd w=0.5u l=72u b=0 ps=0.18u
+xr3a vcm div_sense vss rppd w=0.5u l=72u b=0 ps=0.18u  $ 3/8 vdd tap for the supply detector
+xr3b div_sense div_lower vss rppd w=0.5u l=72u b=0 ps=0.18u
 xr4 div_lower div_bottom vss rppd w=0.5u l=144u b=0 ps=0.18u
 xdivn div_bottom en_buf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xvcmoff vcm en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* sense the supply
+* xsense outruns the two copies of M1 once 5/8 of vdd exceeds its Vsg plus the
+* drop on xrsense. That drop follows the voltage across xrb and rises with
+* temperature, as does the supply that the bias needs to settle. With en low
+* div_sense sits at vss and supply_ok rests at vdd with no path to vss.
+xsense supply_ok div_sense sense_source vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ large area for a steady threshold
+xrsense vdd sense_source vss rppd w=0.5u l=230u b=0 ps=0.18u  $ 120 kOhm, puts the threshold near 0.94 V at tt
+xsenseload1 supply_ok ngate vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ two 0.65 uA copies of M1, same L as M1
+xsenseload2 supply_ok ngate vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlowp supply_low supply_ok vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long, as supply_ok stops 0.1 V to 0.3 V below vdd
+xlown supply_low supply_ok vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * time the settling
 * The timer charges from a copy of the bias and is held empty while the kick
-* is active, so ready cannot rise before the loop has let go of start-up.
+* is active or the supply is low, so ready cannot rise before the loop has let
+* go of start-up and the supply has passed the detector's threshold.
 xtimer timer pgate vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 0.6 uA at tt
 xtkick timer kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtoff timer en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtlow timer supply_low vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ overpowers xtimer
 xctimer timer vss cap_cmim w=11.5u l=11.5u  $ 0.2 pF, about 0.2 us at tt
 
 * sense the timer
-* The timer ramp is monotonic and is emptied only with en, so a plain inverter
-* and the gates after it give a clean edge. A Schmitt trigger here snapped
-* faster than the solver could follow at slow_cold.
+* The timer ramp is monotonic and is emptied only with en or a low supply, so a
+* plain inverter and the gates after it give a clean edge. A Schmitt trigger
+* here snapped faster than the solver could follow at slow_cold.
 xsp1 timer_sensed timer vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long, limits the crowbar current on the slow ramp
 xsn1 timer_sensed timer vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -68,6 +84,8 @@ xoutn ready ready_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 
 * Estimated wire loads
 cwkick kick vss 2f
+cwsupplyok supply_ok vss 2f
+cwsupplylow supply_low vss 2f
 cwsensed timer_sensed vss 2f
 cwsettled settled vss 2f
 cwreadyn ready_n vss 2f
