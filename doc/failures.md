@@ -182,3 +182,59 @@ tree now.
   windows after the burst, as the model does on its 16384-cycle record, but the transistor run keeps only 400 cycles
   after the burst, so no window fitted and it printed -1. The recovery is now read from coherent 256-cycle records
   (``benches/burst_post.tcl``), which on the same run's files gave 9 cycles.
+
+## Third round: the figure for a part, power-up with en high, and the loop's solver
+
+- **A 0.95 V supply threshold was not enough at fast_hot.** Near full supply the bias current moves by 24% to 30% per
+  volt, and it is 2% below its full-supply value at 1.133 V (tt), 1.029 V (slow_cold) and 1.236 V (fast_hot). With
+  valid about 1.9 us after ready, a flat 0.95 V threshold raised valid near 1.22 V with the bias 2.4% low at fast_hot.
+  The detector's threshold now rises with temperature, because the drop on its 120 kOhm source resistor follows the
+  voltage across the core's resistor: 0.88 V at slow_cold, 0.94 V at tt and 1.01 V at fast_hot.
+- **An NMOS-input supply detector spread too far over process.** NMOS inputs on the divider taps against a bias copy
+  moved their threshold by about 0.15 V between ss and ff at 85 C and never tripped at ss, 85 C, 1.08 V. A PMOS input
+  spreads little between ss and ff when hot, so the detector is a PMOS.
+- **Load copies of M1 changed the threshold's temperature slope.** One 1 um by 4 um copy gave a threshold that fell
+  with temperature (1.057 V at tt), and one 1 um by 2 um copy did not act as two 0.5 um devices because of the
+  narrow-width effect. The load is two separate 0.5 um by 2 um instances with M1's length.
+- **A longer PMOS in the detector's inverter moved the trip.** Lengthening ``xlowp`` from 1 um to 4 um, to cut its
+  95 nA crowbar current at fast_hot, moved the trip 15 mV lower and the fast_hot ramp error from 1.26% to 1.65%, so it
+  stays at 1 um.
+- **Open: power-up with en high at ss, -40 C, 1.32 V.** At this crossing the ramp case raises valid with the bias
+  4.52% low, against 2%. One process and temperature would need a threshold above about 1.0 V with a 1.32 V supply
+  (valid at 1.27 V or more) and below about 1.03 V with a 1.08 V supply, so no fixed threshold serves both. A bias
+  that depends less on the supply (a cascoded core) or a delay that acts on a supply ramp alone would cure it. It
+  stands in ``signoff/pending`` as ``wake_ramp_crossing``.
+
+- **Operating point of the model's limit deck failed after the summer was resized.** With the direct-path bar at
+  270 kOhm the resonator copy of `benches/model_limits.sp` stopped with "Transient op failed, timestep too small" at
+  tt, because it was the one model deck without the 1 TOhm shunt of the notch rig. It now has it, and gives a limit
+  of 1.168 V, a direct-path step of -45.4 mV and a DAC level of 1.197 V at tt.
+- **Gain table read as zero.** The model runner first read each swing point's gain with `$value$plusargs` and a format
+  built at run time. Verilator writes the target of such a call even when the argument is absent, so every gain not
+  given became 0 and the states turned to NaN. Each value is now read into a local and stored only on a match.
+- **Healthy levels judged as failed at -40 dBFS.** Read at the input's own bin, the tone of the tt parameters with the
+  notch moved 1.56% low was 1.4 dB low at -40 dBFS in all four phases, where the level's SNDR is about -1 dB. The
+  in-band noise and idle tones next to the input move the reading there, so the loop is not failing. A level's tone
+  is now judged only where its mean SNDR is 10 dB or more, which no level near the peak falls below. The integrator
+  limit and runaway are judged at every level.
+- **Trapezoidal integration stopped at slow_cold.** On trapezoidal integration at reltol 1e-4 the tt run, the eight
+  tt mismatch samples and the fast_hot run ran through, but slow_cold stopped with "timestep too small" at 0.720 us,
+  during the bias start-up and off any clock edge, and again at 29.06 us, at a rising edge, when repeated with vntol
+  at 10 uV. A run with `.save all` and a 1 ns maximum step ran past 0.72 us, so the stop could not be traced to a
+  node. The loop bench now repeats a stopped run with gear integration at the same reltol, then also with vntol at
+  10 uV, and prints each stop. The slow_cold run of 2026-12-21 stopped at 0.720 us and ran through on gear (5.28 mV,
+  0.331 V, 0.354 dB).
+- **Model SNDR between trim codes missed 42 dB at fast_hot.** With the notch moved half a step (1.56%) in the direction
+  of the drift, the model bench gave 43.25 dB at tt, 42.26 dB at slow_cold and 41.51 dB at fast_hot, where the held
+  notch is then 2.83% low. Three levers were tried on the fast_hot parameters of that run (model runs over -40 dBFS to
+  0 dBFS with twelve phases, on the parameters as printed to six digits, which read 41.35 dB unchanged):
+  1. Comparator offset at its sampled 3 sigma (4.0 mV over 8 samples at tt, `make blocks`) instead of the 5 mV
+     budget: 41.51 dB. Only with no offset at all does it reach 42.41 dB.
+  2. Second integrator's Q made infinite: 41.61 dB. Both integrators' Q infinite: 41.48 dB. Q does not limit it.
+  3. Summer weights chosen for the shifted notch: the direct-path weight 10% lower gave 41.87 dB at -2 dBFS (and
+     +0.3 dB to +0.5 dB at tt and at fast_hot with no shift, 0 dB at slow_cold), and the x1 and x2 weights 10% higher
+     gave 42.06 dB, but the x2 bar would then fall below the 300 kOhm load floor.
+
+  No lever closes the gap on its own. The loss comes from the 2.83% notch error, half a trim step plus rppd's drift
+  to 85 C, so the row stays in `signoff/pending` with its best bench figure of 41.51 dB. A smaller trim step (the
+  plan's fifth trim bit) or a comparator whose offset is far below its budget would remove it.
