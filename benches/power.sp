@@ -16,8 +16,10 @@
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclk clk_source clk 100
 
-* Enable through the 100 Ohm of a driving gate
-ven en_source 0 pwl(0 0 150n 0 150.1n {vdd})
+* Enable through the 100 Ohm of a driving gate, with a 1 ns edge. With a
+* 0.1 ns edge the run stopped with "timestep too small" at node en as ready
+* rose, 112 ns later, once the bias had its supply detector.
+ven en_source 0 pwl(0 0 150n 0 151n {vdd})
 ren en_source en 100
 
 * IF input at -6 dBFS through 1 kOhm on each leg

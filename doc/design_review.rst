@@ -44,7 +44,7 @@ not run yet.
        model fails the 10% row about four times in ten.
      - Serious
      - The agreement bench replays the transistor run's bitstream and IF input through the model's loop filter.
-     - ``agreement`` bench and the ``model_agreement`` row: 3.76% at tt (0.3368 V against 0.3499 V). The model's test
+     - ``agreement`` bench and the ``model_agreement`` row: 5.24% at tt (0.3721 V against 0.3536 V). The model's test
        ``replay-matches-closed-form`` feeds a known bitstream and checks the integrator waveform.
    * - DR5
      - A runaway bandpass loop still toggles near fs/8, and a clipped integrator passes the swing row, so the old
@@ -71,8 +71,8 @@ not run yet.
      - Claim removed. Constant-ratio trim steps, a 5 mV (3 sigma) comparator offset budget, and 40 dB of OTA gain into
        the in-circuit load.
      - ``notch`` bench at every corner, ``ota`` bench (``gain_db``), ``comparator`` bench, and the ``model`` bench at
-       every corner with each impairment at its measured value. The worst corner is fast_hot at 43.22 dB, and its
-       budget is in the datasheet.
+       every corner with each impairment at its measured value. The worst corner is slow_cold at 43.67 dB (DR26 for
+       a part between codes).
    * - DR8
      - Twelve long transistor loop runs and faults that rerun a row at every corner exceed the CI time.
      - Serious
@@ -172,12 +172,12 @@ at crossed corners and over longer records (L1 to L6).
      - The three-pole target reaches only 42.4 dB in the loop equations, 40.4 dB at the worst corner, against the
        42 dB row.
      - Serious
-     - Four-pole target with its fourth pole from the summer node. A differential 117 fF cap_cmim across the summer
-       nodes sets the pole, and the coefficient solve gives c0 = 0.5874, c1 = 0.4778, c2 = -0.6721 for 38 ns.
-     - ``make coefficients`` (residual 5.3e-3), the ``summer_tau`` row (37.8 ns at tt, 43.7 ns at slow_cold, 32.3 ns
-       at fast_hot) and the loop rows at every corner. The model's peak SNDR is 43.22 dB to 44.09 dB over the
-       corners, against 42.25 dB to 42.82 dB for the three-pole target with the same blocks, and 44.80 dB for the
-       ideal loop, equal to the plan's figure.
+     - Four-pole target with its fourth pole from the summer node. A differential 113 fF cap_cmim across the summer
+       nodes sets the pole, and the coefficient solve gives c0 = 0.588, c1 = 0.477, c2 = -0.673 for 38.3 ns (DR32).
+     - ``make coefficients`` (residual 5.45e-3), the ``summer_tau`` row (38.3 ns at tt, 44.2 ns at slow_cold, 32.8 ns
+       at fast_hot) and the loop rows at every corner. The model's peak SNDR is 43.67 dB to 44.17 dB over the
+       corners, against 42.08 dB to 42.90 dB for the three-pole target with the same blocks, and 44.88 dB for the
+       ideal loop, against the plan's 44.8 dB.
    * - DR21
      - A fourth summer tap from the DAC drivers does not converge and loads the node.
      - Moderate
@@ -233,7 +233,8 @@ at crossed corners and over longer records (L1 to L6).
      - The StrongARM kicks the summer node in common mode at each clock edge.
      - Note
      - None, it settles within about 3 mV before the next decision.
-     - The model's agreement row, 3.76% at tt with the kickback present on the transistors only.
+     - The model's agreement rows, 5.24% and 11 replayed decisions at tt with the kickback present on the
+       transistors only.
    * - L6
      - A 1056-cycle loop run at slow_cold stopped with "timestep too small" after about 1018 cycles.
      - Moderate

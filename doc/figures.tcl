@@ -38,7 +38,7 @@ foreach corner {tt slow_cold fast_hot} {
 plot sndr_level.png "set xlabel 'Input level (dBFS)'
 set ylabel 'SNDR over 100 kHz (dB)'
 set key left top
-set title 'Model, 16384 samples, mean of four input phases'
+set title 'Model, 16384 samples, mean of twelve input phases'
 plot [join $curves {, }]"
 
 # Output spectrum at the peak level

@@ -49,47 +49,53 @@ across the two summer nodes.
 The OTA core and the capacitor bank are drawn. Every bench of `signoff/dabif.toml` simulates the drawn OTA through
 its extraction with parallel fingers merged and couplings under 0.1 fF moved to ground, and the drawn bank through
 Magic's extraction, while the other blocks are schematics with estimated wire loads. The figures below come from
-`signoff sim` runs of single benches on this tree on 2026-12-20 (2026-12-21 for the model, logic and flow rows),
-named in the last column, unless a row says otherwise. Worst values are over the corners tt (1.2 V, 27 C), slow_cold
-(ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
+`signoff sim` runs of single benches on 2026-12-21 on the circuits of this tree, named in the last column, unless a row
+says otherwise. Worst values are over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs)
+and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). The logic and flow rows are from 2026-12-21 on the logic of this
+tree, which this round did not change.
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
 | OTA unity-gain frequency, 2 pF | 40 MHz or more | 109.9 MHz | tt | extracted, `ota` in `signoff/dabif_core.toml` |
 | OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
 | CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
-| Notch, trim searched at 27 C and held | 3% or less | 1.29% (code 14) | fast_hot | extracted, `notch` |
-| Same, 8 mismatch samples at tt | 3% or less | 0.66% (code 7 in every sample) | tt | extracted, `notch` |
-| Active power at 1.2 V | 1.2 mW or less | 0.659 mW | tt | extracted, `power` |
-| Power-down current (stretch) | 2 uA or less | 1.67 uA | fast_hot | extracted, `powerdown` |
-| CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 83.6 degrees | fast_hot | extracted, `cmfb_loaded` |
-| Summer node time constant (project row) | 30.4 ns to 45.6 ns | 32.3 ns to 43.7 ns | fast_hot, slow_cold | schematic, `summer` |
-| Enable to data valid, later of two phases of en | 3 us or less | 2.00 us | tt | extracted, `wake` |
-| Loop, virtual-ground error | 50 mV or less | 6.22 mV | fast_hot | extracted, `loop` |
-| Loop, integrator peak swings | 0.5 V or less | 0.403 V and 0.281 V | fast_hot | extracted, `loop` |
-| Loop, tone against the input | within 1 dB | 0.358 dB | slow_cold | extracted, `loop` |
-| Loop tone, 8 mismatch samples at tt | within 1 dB | 0.49 dB (sample 8) | tt | extracted, `loop`, CI run below |
-| Enable to data valid at the other corners | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
-| Bias settled at start-up | 2% or less | under 1e-6 % | every corner | extracted, `startup` |
-| Worst setup slack of the routed logic, 5% derate | 0 ns or more | 9.432 ns | slow Liberty | routed, `flow`, 2026-12-21 |
-| Worst hold slack of the routed logic, 5% derate | 0 ns or more | 0.116 ns | fast Liberty | routed, `flow`, 2026-12-21 |
-| Detailed-route violations | none | 0 | | routed, `flow`, 2026-12-21 |
-| Peak in-band SNDR over 100 kHz | 42 dB or more | 43.22 dB | fast_hot | model, `model` |
-| SNDR loss with the excess delay 10% off (stretch) | 3 dB or less | 1.27 dB | fast_hot | model, `model` |
+| Notch, trim searched at 27 C and held | 3% or less | 1.28% (code 14) | fast_hot | extracted, `notch` |
+| Same, 8 mismatch samples at tt | 3% or less | 0.66% (code 7 in every sample) | tt | extracted, `notch`, 2026-12-20 |
+| Active power at 1.2 V | 1.2 mW or less | POWER_MW mW | tt | extracted, `power` |
+| Power-down current (stretch) | 2 uA or less | 1.70 uA | fast_hot | extracted, `powerdown` |
+| CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 85.3 degrees | fast_hot | extracted, `cmfb_loaded` |
+| Summer node time constant (project row) | 30.4 ns to 45.6 ns | 32.8 ns to 44.2 ns | fast_hot, slow_cold | schematic, `summer` |
+| Enable to data valid, worst of the supply ramp with en high and two phases of en | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
+| Bias error when valid rises, same three cases | 2% or less | 1.26% (supply ramp) | fast_hot | extracted, `wake` |
+| Loop, virtual-ground error | 50 mV or less | 6.06 mV | tt | extracted, `loop` |
+| Loop, integrator peak swings | 0.5 V or less | 0.353 V and 0.257 V | tt, fast_hot | extracted, `loop` |
+| Loop, tone against the input | within 1 dB | 0.447 dB | fast_hot | extracted, `loop` |
+| Loop tone, 8 mismatch samples at tt | within 1 dB | 0.336 dB (sample 2) | tt | extracted, `loop` |
+| Bias settled at start-up | 2% or less | under 1e-7 % | every corner | extracted, `startup` |
+| Worst setup slack of the routed logic, 5% derate | 0 ns or more | 9.432 ns | slow Liberty | routed, `flow` |
+| Worst hold slack of the routed logic, 5% derate | 0 ns or more | 0.116 ns | fast Liberty | routed, `flow` |
+| Detailed-route violations | none | 0 | | routed, `flow` |
+| Peak in-band SNDR over 100 kHz | 42 dB or more | 43.67 dB | slow_cold | model, `model` |
+| Same with the notch half a trim step off (project row) | 42 dB or more | 41.74 dB, open | fast_hot | model, `model`, `signoff/pending` |
+| SNDR loss with the excess delay 10% off (stretch) | 3 dB or less | 1.37 dB | fast_hot | model, `model` |
 | Cycles at the integrator limit, excess delay 10% off (stretch) | none | 0 | every corner | model, `model` |
-| First-integrator peak swing, model against transistors | within 10% | 3.76% | tt | model and extracted, `agreement` |
+| First-integrator peak swing, model against transistors | within 10% | 5.24% | tt | model and extracted, `agreement` |
+| Replayed decisions that differ where the summer exceeds 5 mV (project row) | 22 edges or fewer | 11 of 232 | tt | model and extracted, `agreement` |
 | Logic testbench failures, RTL and gate netlist | none | 0 | | Icarus, `sequencer` |
 | Logic outputs unknown after reset | none | 0 | | Icarus, `sequencer` |
 
-The loop at tt gave 5.64 mV, 0.350 V and 0.257 V, and 0.25 dB. The mismatch row comes from `.ci/run` on a clean
-clone of commit 38f3c21 (2026-12-20, 3604 s on 8 cores, SIGNOFF OPEN with only the rows of `signoff/pending` open),
-whose other loop, OTA, notch, wake and power figures equal those of the single runs above. Its eight samples gave tone
-errors of 0.13 dB to 0.49 dB and virtual-ground errors of 5.7 mV to 6.0 mV. Sample 2 stopped with "timestep too
-small" at 6.4375 us and ran through when repeated with vntol at 10 uV (0.13 dB, 5.99 mV), because a run that ngspice
-stops this way is repeated with looser solver tolerances and the bench prints each stop (`doc/failures.md`). One loop
-run with the drawn core takes 22 minutes of CPU (1417 s at tt with its trim search). On the schematic, 1056-cycle runs gave
-virtual-ground errors of 5.6 mV at slow_cold and 6.2 mV at fast_hot, and tones 0.36 dB and 0.37 dB from the input
-(`make long`, recorded in `doc/failures.md`).
+The loop runs on trapezoidal integration at reltol 1e-4. At tt it gave 6.06 mV, 0.353 V and 0.241 V, and 0.30 dB, at
+slow_cold 5.21 mV, 0.299 V and 0.228 V, and 0.32 dB, and at fast_hot 5.86 mV, 0.300 V and 0.257 V, and 0.45 dB. Its
+eight tt mismatch samples gave tone errors of 0.02 dB to 0.34 dB and virtual-ground errors of 5.5 mV to 6.6 mV. A run
+that ngspice stops with "timestep too small" is repeated on gear at the same reltol, then also with vntol at 10 uV, and
+the bench prints each stop (`doc/failures.md`). Before the supply detector was added, slow_cold stopped this way in
+the bias start-up and ran through on gear. A tt loop run takes about 13 minutes with 8 cores busy. The wake rows take
+the worst of three cases: a 10 us supply ramp with en tied high, counted from the supply reaching 95% (0.31 us, 0.82 us
+and 0.06 us at tt, slow_cold and fast_hot), and en rising just after and just before a clock edge at full supply.
+
+The model's peak falls at 0 dBFS at every corner. `make levels` ran the transistor loop there and at -2 dBFS at each
+corner on 2026-12-21, outside CI. Every run stayed stable, with virtual-ground errors of 6.6 mV to 7.7 mV, integrator
+swings of 0.44 V or less and tones within 0.45 dB of the input.
 
 | Block figure | Budget | Figure | Corner | Source and run |
 |---|---|---|---|---|
@@ -102,7 +108,7 @@ virtual-ground errors of 5.6 mV at slow_cold and 6.2 mV at fast_hot, and tones 0
 | Notch trim code at 27 C | not at either end | 1, 7, 14 | slow_cold, tt, fast_hot | extracted, `notch` |
 | Notch held at the crossed corners | 3% | 2.18% | ss, -40 C, 1.32 V | schematic, `doc/crossed_corners.md` |
 | Worst held notch for any process between the corners | 3% | 2.91% by analysis | ff, 85 C, 1.08 V | `signoff/pending` |
-| Coefficient match residual | | 5.3e-3 | | `make coefficients` |
+| Coefficient match residual | | 5.45e-3 | | `make coefficients` |
 
 Every analog block is simulated as kit transistors. In the loop and wake-up benches the wake-up sequencer and trim
 decoder run as their synthesized gate netlist in Icarus, through ngspice's d_cosim. The power and power-down benches
@@ -138,6 +144,7 @@ item is listed in `signoff/pending`.
 | `make records` | Runs the model's long records at every corner (SNDR against level, a 65536-sample spectrum) and the notch at every trim code, and writes `doc/model_records.txt` |
 | `make plots` | Runs `make records` and a wake-up run at tt, and writes the datasheet's curves (`doc/*.png`) with gnuplot |
 | `make burst` | Runs the transistor loop at tt through a 400-cycle burst at +6 dBFS, outside CI |
+| `make levels` | Runs the transistor loop at 0 dBFS and -2 dBFS at each locked corner, outside CI, and writes `build/level/results.txt` |
 
 ## Trim
 
@@ -179,6 +186,6 @@ not the committed gate netlist `circuit/dabif_logic.sp` that the benches simulat
 | `flow/` | Configuration, constraints and run script of the logic's place and route |
 | `model/` | Real-number loop model and its runner in SystemVerilog, the Tcl procedures that run it, and the coefficient solve |
 | `tools/` | Bitstream spectrum measurement and the trim search (Tcl) |
-| `tests/` | Tests of the Tcl procedures, the model, the finger merge and the wiring reduction, the sequencer's testbench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | Tests of the Tcl procedures, the model, the finger merge and the wiring reduction, the sequencer's testbench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/`. `tests/corner_parameters.tcl` writes `tests/cases/model_corners.txt` from the model bench's runs at the three corners |
 | `signoff/` | Sign-off configurations, the copies of the locked limits, and the list of open items |
 | `doc/` | Datasheet with its curves and their scripts, the model's long records, design-review table, failure notes and crossed-corner figures |

@@ -53,6 +53,13 @@ load falls under its 40 dB budget (set at tt, where it is 40.8 dB) at the three 
 supply, down to 38.6 dB at ss_bcs_hot. At the locked fast_hot corner it is 40.2 dB. The bias bench's current at the moment ready rises is up to 2.38% from its final value (ss_bcs_hot),
 but it settles well before data-valid, where the wake-up bench reads 0.0009% at worst.
 
+The wake-up figures in the table are for the two phases of en at full supply, from the bench as it stood on
+2026-12-20. Since the supply detector was added, the wake bench also powers up with en tied high through a 10 us
+supply ramp. Run on 2026-12-21 at two crossings through a copy of the configuration with those corners added, that
+case gave 2.07 us with the bias 2% or less off at ss_bcs_hot, but raised valid with the bias 4.52% low at
+ss_cold_high, against the row's 2%. That case is open in `signoff/pending` (`wake_ramp_crossing`), and the other
+crossings were not run with it.
+
 ## Not run at the crossings
 
 The loop, power and power-down benches were not run at the crossings. The loop takes about 20 minutes of CPU a run,

@@ -63,37 +63,43 @@ simulated through their extraction, with the other blocks as schematics with est
 all blocks as schematics. *Model* means the real-number loop model of `model/dabif_model.sv`, whose block parameters
 come from block simulations at the same corner (below). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -40 C, rppd and cap_cmim wcs) and fast_hot (ff, 1.32 V, 85 C, rppd and cap_cmim bcs). Each figure was printed by a
-`signoff sim` run of its bench on this design (2026-12-20 for the transistor rows, 2026-12-21 for the model, logic and
-flow rows), and the worst of the three corners is given. The mismatch row is from the CI run of 2026-12-20 on
-commit 38f3c21, whose circuits are those of this release.
+`signoff sim` run of its bench on the circuits of this release on 2026-12-21, unless the row says otherwise, and the
+worst of the three corners is given.
 
 | Figure | Limit | Value | Corner | Source and bench |
 |---|---|---|---|---|
-| Peak in-band SNDR over 100 kHz | 42 dB or more | 43.22 dB (43.27 dB, 44.09 dB) | fast_hot (slow_cold, tt) | model, `model` |
-| SNDR loss with the excess delay 10% off (stretch) | 3 dB or less | 1.27 dB | fast_hot | model, `model` |
+| Peak in-band SNDR over 100 kHz | 42 dB or more | 43.67 dB (43.83 dB, 44.17 dB) | slow_cold (fast_hot, tt) | model, `model` |
+| Same for a part between two trim codes | 42 dB or more | 41.74 dB (42.34 dB, 43.24 dB), not met | fast_hot (slow_cold, tt) | model, `model` |
+| SNDR loss with the excess delay 10% off (stretch) | 3 dB or less | 1.37 dB | fast_hot | model, `model` |
 | Cycles at the integrator limit at -6 dBFS, delay 10% off (stretch) | 0 | 0 | every corner | model, `model` |
-| First-integrator swing, model against transistors | within 10% | 3.76% | tt | model and extracted, `agreement` |
-| Loop virtual-ground error at -6 dBFS | 50 mV or less | 6.22 mV | fast_hot | extracted, `loop` |
-| Integrator peak swings at -6 dBFS | 0.5 V or less | 0.403 V and 0.281 V | fast_hot | extracted, `loop` |
-| Tone in the bitstream against the -6 dBFS input | within 1 dB | 0.358 dB | slow_cold | extracted, `loop` |
-| Same, 8 mismatch samples at tt | within 1 dB | 0.49 dB | tt | extracted, `loop` |
-| Enable to data valid | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
-| Bias error when valid rises | 2% or less | 0.0008% | fast_hot | extracted, `wake` |
-| Notch, trim searched at 27 C and held | within 3% of fs/8 | 1.29% (code 14) | fast_hot | extracted, `notch` |
+| First-integrator swing, model against transistors | within 10% | 5.24% | tt | model and extracted, `agreement` |
+| Replayed decisions unlike the transistors' where the summer exceeds 5 mV | 22 or fewer | 11 of 232 | tt | model and extracted, `agreement` |
+| Loop virtual-ground error at -6 dBFS | 50 mV or less | 6.06 mV | tt | extracted, `loop` |
+| Integrator peak swings at -6 dBFS | 0.5 V or less | 0.353 V and 0.257 V | tt, fast_hot | extracted, `loop` |
+| Tone in the bitstream against the -6 dBFS input | within 1 dB | 0.447 dB | fast_hot | extracted, `loop` |
+| Same, 8 mismatch samples at tt | within 1 dB | 0.336 dB | tt | extracted, `loop` |
+| Enable or supply to data valid | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
+| Bias error when valid rises | 2% or less | 1.26% | fast_hot | extracted, `wake` |
+| Notch, trim searched at 27 C and held | within 3% of fs/8 | 1.28% (code 14) | fast_hot | extracted, `notch` |
 | OTA unity-gain frequency, 2 pF | 40 MHz or more | 109.9 MHz | tt | extracted, `ota` |
 | OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` |
 | CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` |
-| Active power | 1.2 mW or less | 0.659 mW | tt | extracted, `power` |
-| Power-down current (stretch) | 2 uA or less | 1.67 uA | fast_hot | extracted, `powerdown` |
+| Active power | 1.2 mW or less | POWER_MW mW | tt | extracted, `power` |
+| Power-down current (stretch) | 2 uA or less | 1.70 uA | fast_hot | extracted, `powerdown` |
 | Logic testbench failures | 0 | 0 | | RTL and gate netlist in Icarus, `sequencer` |
 | Logic outputs unknown after reset | 0 | 0 | | gate netlist in Icarus, `sequencer` |
 | Setup and hold slack of the routed logic, 5% derate | 0 ns or more | 9.432 ns and 0.116 ns | slow and fast Liberty | routed, `flow` |
 | Detailed-route violations | 0 | 0 | | routed, `flow` |
 
-The SNDR row is the peak over input levels from -40 dBFS to 0 dBFS in 2 dB steps, each level being the mean over
-four fixed input phases of a 16384-sample record with a Hann window. The SNDR of a one-bit bandpass loop moves by 1 dB
-to 2 dB from one input phase to the next, and a change in the sixth digit of a block parameter moves the mean by about
-0.1 dB, so read the figures as plus or minus 0.3 dB. The peak falls at 0 dBFS at every corner.
+The SNDR rows are the peak over input levels from -40 dBFS to 0 dBFS in 2 dB steps. Each level is the mean over
+twelve input phases, 30 degrees apart, of a 16384-sample record with a Hann window, read at the input's own bin. A
+level counts as failed, and no level above it is taken, when an integrator reaches its output limit or runs away in
+any phase, or when the tone of any phase reads more than 1 dB from the input while the level's SNDR is 10 dB or more.
+The peak falls at 0 dBFS at every corner. Read the SNDR figures with their spread: at the peak level, twelve sets of
+twelve noise seeds gave means with a standard deviation of 0.12 dB at tt, 0.20 dB at slow_cold and 0.21 dB at
+fast_hot, and single records from 42.0 dB to 45.9 dB (`make records`, 2026-12-21, `doc/model_records.txt`). A
+block deck that changes only beyond the sixth digit moves a peak as much: two runs at fast_hot whose printed
+parameters agreed to six digits gave 43.26 dB and 43.83 dB.
 
 ## Model and its block parameters
 
@@ -108,20 +114,29 @@ code held:
 | Integrator 1 gain from x2 | AC at 1 MHz, loop opened for AC only | -6.314e6 rad/s | -6.352e6 rad/s | -6.197e6 rad/s |
 | Integrator 2 gain from x1 | Same | 6.327e6 rad/s | 6.366e6 rad/s | 6.209e6 rad/s |
 | Integrator 1 gain from the IF input | Same, IF driven | 2.019e6 rad/s | 2.031e6 rad/s | 1.980e6 rad/s |
-| Q of integrators 1 and 2 | Phase of the same transfers | -459 and -145 | -331 and -137 | -564 and -154 |
-| Summer weights of x1 and x2 | AC at 10 kHz | 0.2458 and -0.3455 | 0.2459 and -0.3455 | 0.2458 and -0.3454 |
-| Summer step of the direct path | DC, bit high against low | -47.5 mV | -42.5 mV | -52.3 mV |
-| Summer node time constant | Phase at 4.19 MHz | 37.4 ns | 43.3 ns | 31.9 ns |
+| Q of integrators 1 and 2 | Phase of the same transfers | -458 and -144 | -331 and -137 | -563 and -153 |
+| Summer weights of x1 and x2 | AC at 10 kHz | 0.2529 and -0.3565 | 0.2529 and -0.3566 | 0.2529 and -0.3565 |
+| Summer step of the direct path | DC, bit high against low | -45.4 mV | -40.6 mV | -50.0 mV |
+| Summer node time constant | Phase at 4.19 MHz | 37.9 ns | 43.8 ns | 32.4 ns |
 | DAC level | DC, dacp - dacn | 1.197 V | 1.077 V | 1.317 V |
 | Comparator delay | Decision at 1 mV | 3.03 ns | 7.24 ns | 2.19 ns |
 | Clock to DAC change | Retiming flip-flop | 125.18 ns | 125.31 ns | 125.12 ns |
 | Integrator output limit | Transient with the input overdriven | 1.168 V | 1.057 V | 1.277 V |
 | Comparator offset | 3-sigma budget | 5 mV | 5 mV | 5 mV |
 | Input noise over 100 kHz (estimate) | .noise of integrator 1 | 124 uV | 113 uV | 114 uV |
+| Loaded DC gain of integrators 1 and 2 at 25 mV | DC sweep of the resonator (`benches/model_swing.sp`) | 124.5 and 119.8 | 123.2 and 118.5 | 126.4 and 122.4 |
+| Same at 500 mV differential | Same | 120.5 and 115.9 | 122.0 and 117.3 | 109.1 and 106.1 |
 
 The DAC's gain is the IF gain times the ratio of the input and DAC resistors (314.5 kOhm and 629 kOhm, both
 0.5 um rppd). A negative Q is excess phase, which the OTA's finite bandwidth adds. Both integrators lag by a few
 tenths of a degree.
+
+The OTA's gain falls with its output swing, most at fast_hot, where the secant gain at 0.3, 0.4 and 0.5 V
+differential is 97%, 93% and 86% of its small-signal value. The swing deck holds the resonator's DC loop closed,
+drives each integrator's output from 25 mV to 600 mV with a floating current into the other integrator's summing node,
+and prints the secant gain at seven levels. The model adds to each integrator the leak that the lost gain causes, the
+virtual-ground error x/A(x) times the sum of the integrator's input conductances, beyond the small-signal share that
+its measured Q already holds.
 
 The noise is an estimate. Transient runs are noiseless and ngspice has no periodic noise analysis, so the first
 integrator's output noise over the channel is taken from .noise with the loop opened, referred to the IF input,
@@ -132,50 +147,82 @@ more than 60 dB below full scale and hardly moves the SNDR, which the one-bit qu
 
 The four-pole target was chosen over the three-pole one that the first design was built to. The model bench compares
 them at every corner with the measured block parameters, the three-pole loop taking the summer weights of its own
-coefficient solve and a summer pole of 16.5 ns, scaled by this corner's measured weights and time constant.
+coefficient solve and a summer pole of 16.5 ns, scaled by this corner's measured weights and time constant. Both
+comparisons sweep -10 dBFS to 0 dBFS.
 
 | Peak SNDR | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Four-pole target, measured blocks | 44.09 dB | 43.27 dB | 43.22 dB |
-| Three-pole target, measured blocks | 42.76 dB | 42.25 dB | 42.82 dB |
-| Four-pole target, ideal blocks, exact notch, no offset | 44.80 dB | 44.80 dB | 44.80 dB |
+| Four-pole target, measured blocks | 44.17 dB | 43.67 dB | 43.83 dB |
+| Three-pole target, measured blocks | 42.90 dB | 42.08 dB | 42.86 dB |
+| Four-pole target, ideal blocks, exact notch, no offset | 44.88 dB | 44.88 dB | 44.88 dB |
 
-The ideal loop reads 44.80 dB, the figure of the loop equations in the design plan (44.8 dB over twelve input
-phases), so the model agrees with the plan at its own parameters. The four-pole target gains 0.4 dB to 1.3 dB over the
-three-pole one with the real blocks.
+The ideal loop reads 44.88 dB against the 44.8 dB of the loop equations in the design plan, over twelve input phases
+in both. The four-pole target gains 1.0 dB to 1.6 dB over the three-pole one with the real blocks.
 
-### Worst-corner budget
+### A part between two trim codes
 
-The worst corner is fast_hot, at 1.58 dB below the ideal loop. Its notch is held 1.29% low at 85 C, its integrator
-Q values are -564 and -154, the comparator offset is 5 mV and its summer pole is 31.9 ns against the 38 ns of the
-coefficient solve.
+The trim search lands each locked corner within 0.6% of a code at 27 C, but a part can sit anywhere between two codes,
+up to half a step (1.56%) off. The model bench therefore also moves the notch by half a step in the direction of its
+drift from 27 C (both directions at tt, which has no drift), by scaling every gain of both integrators, and prints
+that peak as `residual_peak_sndr_db`.
+
+| Corner | Drift from 27 C | Held notch of the shifted part | Peak SNDR |
+|---|---|---|---|
+| tt | 0 | +2.15% or -0.97% | 43.24 dB (high), 43.29 dB (low) |
+| slow_cold | +1.21% | +2.77% | 42.34 dB |
+| fast_hot | -1.27% | -2.83% | 41.74 dB, under the 42 dB row |
+
+At fast_hot such a part misses 42 dB by 0.26 dB to 0.49 dB in the runs made so far, and the row stands open in
+`signoff/pending`. Neither the comparator offset at its sampled 3 sigma, nor an infinite second-integrator Q, nor
+summer weights chosen for the shifted notch closed the gap in the model (`doc/failures.md`), because it comes from
+the 2.83% notch error itself. A smaller trim step is the remedy.
+
+### Level of the peak on the transistors
+
+The model's peak falls at 0 dBFS, beyond the -6 dBFS level of the loop rows, so `make levels` ran the transistor loop
+at 0 dBFS and -2 dBFS at each corner on 2026-12-21, outside CI.
+
+| Corner, level | Virtual-ground error | Integrator swings | Tone against the input |
+|---|---|---|---|
+| tt, 0 dBFS | 7.20 mV | 0.406 V, 0.395 V | +0.43 dB |
+| tt, -2 dBFS | 7.11 mV | 0.409 V, 0.357 V | +0.41 dB |
+| slow_cold, 0 dBFS | 6.74 mV | 0.354 V, 0.342 V | +0.40 dB |
+| slow_cold, -2 dBFS | 6.60 mV | 0.365 V, 0.317 V | +0.45 dB |
+| fast_hot, 0 dBFS | 7.19 mV | 0.432 V, 0.402 V | +0.38 dB |
+| fast_hot, -2 dBFS | 7.66 mV | 0.438 V, 0.377 V | +0.38 dB |
+
+Every run was stable, inside the 0.5 V swing of the loop rows and within 0.5 dB of its input.
 
 ### Excess delay
 
 The excess loop delay is nominally one clock period plus the retiming flip-flop's clock to output. Swept to 0.9 and
-1.1 times nominal, the peak SNDR falls by 1.27 dB at most (fast_hot), and no integrator reaches its output limit at
+1.1 times nominal, the peak SNDR falls by 1.37 dB at most (fast_hot), and no integrator reaches its output limit at
 -6 dBFS.
 
 ### Agreement with the transistors
 
 Two correct simulations of a one-bit loop diverge within about 60 cycles, so the model is not compared with the
 transistors in closed loop. The agreement bench (`agreement`) runs the transistor loop at tt for 256 measured cycles
-at -6 dBFS, then replays its bitstream and IF input through the model's loop filter with the tt parameters, from the
-instant the integrators were released. Over the same 256 cycles the first integrator peaks at 0.3368 V in the model
-against 0.3499 V on the transistors (3.76%), and the second at 0.2451 V against 0.2575 V. The replay also carries the
+at -6 dBFS. It then starts the model from the transistors' integrator and summer states at the first measured clock
+edge and replays the transistor bitstream and IF input through the model's loop filter, with the direct path into the
+summer, using the tt parameters. Over the same 256 cycles the first integrator peaks at 0.3721 V in the model against
+0.3536 V on the transistors (5.24%), and the second at 0.2466 V against 0.2360 V. At each clock edge the model also
+decides on its own summer node plus the 5 mV offset, and at 11 of the 232 edges where the transistor summer exceeds
+5 mV that decision differs from the transistor bit. A removed direct path or a flipped x2 weight misses 81 or 133 of
+226 such edges in the model's own tests, so the row holds the count to 22. The replay also carries the
 comparator's kickback and the integrators' common-mode steps, which the model leaves out.
 
 ### Long records
 
-`make records` runs what CI does not: the SNDR against level at every corner, shown below, and a 65536-sample record
-with a coherent tone at the peak level. It writes its figures to `doc/model_records.txt`, which lists a corner whose
-run failed with its error. The run of 2026-12-21 gave these 65536-sample figures, with one input phase each:
+`make records` runs what CI does not: the SNDR against level at every corner, shown below, the spread of the peak
+over noise seeds, and a 65536-sample record with a coherent tone at the peak level. It writes its figures to
+`doc/model_records.txt`, which lists a corner whose run failed with its error. The run of 2026-12-21 gave:
 
-| Corner | Peak SNDR, 16384 samples, four phases | SNDR at the peak level, 65536 samples |
-|---|---|---|
-| tt | 44.09 dB | 44.15 dB |
-| slow_cold | 43.27 dB | 44.27 dB |
-| fast_hot | 43.22 dB | 43.10 dB |
+| Corner | Peak SNDR, twelve phases | Mean and standard deviation over twelve seed sets | Single records | 65536 samples, one phase |
+|---|---|---|---|---|
+| tt | 44.17 dB | 44.38 dB, 0.12 dB | 42.00 dB to 45.87 dB | 44.33 dB |
+| slow_cold | 43.67 dB | 43.96 dB, 0.20 dB | 42.49 dB to 45.48 dB | 43.55 dB |
+| fast_hot | 43.83 dB | 43.59 dB, 0.21 dB | 42.22 dB to 45.21 dB | 43.26 dB |
 
 ## Overload
 
@@ -198,15 +245,23 @@ replaced it, run on the same simulation's files.
 
 | Mode | en | Supply current | Outputs |
 |---|---|---|---|
-| Active | high | 0.549 mA at tt (0.659 mW) | bit toggles, valid high after wake-up |
-| Power-down | low | 1.67 uA at fast_hot with clk running | bit low, valid low, DAC drivers floating |
+| Active | high | POWER_MA mA at tt (POWER_MW mW) | bit toggles, valid high after wake-up |
+| Power-down | low | 1.70 uA at fast_hot with clk running | bit low, valid low, DAC drivers floating |
 
-When en rises, the bias starts and raises bias_ready once its start-up has let go. The sequencer synchronizes en and
-bias_ready, holds both integrators in reset for seven clock cycles, releases them and raises valid six cycles
-later. It is reset asynchronously while en or bias_ready is low, so a supply ramp with en already high cannot leave
-it in a random state. When en falls, valid falls at once, the integrators return to reset, the clock gate stops
-every flip-flop but the enable synchronizer, the DAC drivers float and the bias is switched off. Valid follows en by
-2.00 us at tt and 2.13 us at slow_cold, for the later of the two phases of en against clk.
+When en rises, the bias starts and raises bias_ready once its start-up has let go and its supply detector has seen
+the supply above its threshold. The sequencer synchronizes en and bias_ready, holds both integrators in reset for
+seven clock cycles, releases them and raises valid six cycles later. It is reset asynchronously while en or
+bias_ready is low. When en falls, valid falls at once, the integrators return to reset, the clock gate stops every
+flip-flop but the enable synchronizer, the DAC drivers float and the bias is switched off. Valid follows en by 2.00 us
+at tt and 2.13 us at slow_cold, for the later of the two phases of en against clk.
+
+You can tie en high and let the supply ramp. The supply detector keeps bias_ready low until the supply has passed
+0.94 V at tt (0.88 V at slow_cold, 1.01 V at fast_hot), a threshold that rises with temperature as the supply that
+the bias needs does. Through a 10 us ramp from zero, valid then rises 0.31 us, 0.82 us and 0.06 us after the supply
+reaches 95% at tt, slow_cold and fast_hot, with the bias within 0.56%, 0.0003% and 1.26% of its final value. At the
+crossing of slow transistors, -40 C and a 1.32 V supply, valid rises with the bias 4.52% low, which is open in
+`signoff/pending`, so raise en after the supply is up where your part can meet that crossing. The detector draws
+nothing with en low.
 
 ![Wake-up at tt](wake.png)
 
@@ -220,8 +275,9 @@ ratio (3.14% steps) into both integration capacitors. Trim once at 27 C and hold
 2. Store the code and apply it at every power-up. It needs no update with temperature or supply.
 
 After trim the notch is within 1.6% of fs/8 at 27 C. rppd's temperature coefficient then moves it by up to -1.35%
-at 85 C and +1.24% at -40 C, so it stays within 3% over temperature at the locked corners (1.29% at fast_hot).
-A part that falls exactly between two codes can reach 2.91% at ff, 85 C and 1.08 V, by analysis.
+at 85 C and +1.24% at -40 C, so it stays within 3% over temperature at the locked corners (1.28% at fast_hot).
+A part that falls exactly between two codes can reach 2.91% at ff, 85 C and 1.08 V, by analysis, and 2.83% at
+fast_hot, where its model SNDR is 41.74 dB (see "A part between two trim codes").
 
 ![Notch against the trim code at tt](notch_code.png)
 
