@@ -316,4 +316,9 @@ test garbled-parameter-fails {a parameter that is not a number fails the run} -b
     catch {model::run [dict replace $free g_21 fast] cycles 16} message
 } -result 1
 
+# Report the tally in the plain form
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -61,7 +61,7 @@ tree, which this round did not change.
 | CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
 | Notch, trim searched at 27 C and held | 3% or less | 1.28% (code 14) | fast_hot | extracted, `notch` |
 | Same, 8 mismatch samples at tt | 3% or less | 0.66% (code 7 in every sample) | tt | extracted, `notch`, 2026-12-20 |
-| Active power at 1.2 V | 1.2 mW or less | POWER_MW mW | tt | extracted, `power` |
+| Active power at 1.2 V | 1.2 mW or less | 0.661 mW | tt | extracted, `power` |
 | Power-down current (stretch) | 2 uA or less | 1.70 uA | fast_hot | extracted, `powerdown` |
 | CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 85.3 degrees | fast_hot | extracted, `cmfb_loaded` |
 | Summer node time constant (project row) | 30.4 ns to 45.6 ns | 32.8 ns to 44.2 ns | fast_hot, slow_cold | schematic, `summer` |

@@ -84,7 +84,7 @@ worst of the three corners is given.
 | OTA unity-gain frequency, 2 pF | 40 MHz or more | 109.9 MHz | tt | extracted, `ota` |
 | OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` |
 | CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` |
-| Active power | 1.2 mW or less | POWER_MW mW | tt | extracted, `power` |
+| Active power | 1.2 mW or less | 0.661 mW | tt | extracted, `power` |
 | Power-down current (stretch) | 2 uA or less | 1.70 uA | fast_hot | extracted, `powerdown` |
 | Logic testbench failures | 0 | 0 | | RTL and gate netlist in Icarus, `sequencer` |
 | Logic outputs unknown after reset | 0 | 0 | | gate netlist in Icarus, `sequencer` |
@@ -245,7 +245,7 @@ replaced it, run on the same simulation's files.
 
 | Mode | en | Supply current | Outputs |
 |---|---|---|---|
-| Active | high | POWER_MA mA at tt (POWER_MW mW) | bit toggles, valid high after wake-up |
+| Active | high | 0.551 mA at tt (0.661 mW) | bit toggles, valid high after wake-up |
 | Power-down | low | 1.70 uA at fast_hot with clk running | bit low, valid low, DAC drivers floating |
 
 When en rises, the bias starts and raises bias_ready once its start-up has let go and its supply detector has seen

@@ -238,3 +238,6 @@ tree now.
   No lever closes the gap on its own. The loss comes from the 2.83% notch error, half a trim step plus rppd's drift
   to 85 C, so the row stays in `signoff/pending` with its best bench figure of 41.51 dB. A smaller trim step (the
   plan's fifth trim bit) or a comparator whose offset is far below its budget would remove it.
+- **The model tests could not fail CI.** `tests/model.test` ended with tcltest's summary alone, so a failed case
+  printed its failure and still exited 0. It now prints the tally as the other tests do and exits 1 on any failed
+  case.
