@@ -33,7 +33,7 @@ proc model::run {parameters args} {
     }
     set plusargs {}
 
-    # Full scale sets the stimulus, not the loop, so it stays here
+    # Leave out full scale, which sets the stimulus and is no loop parameter
     dict for {name value} [dict remove [dict merge $parameters [dict create {*}$args]] full_scale] {
         if {$name ne "replay" && ![string is double -strict $value]} {
             error "model: $name is not a number: '$value'"

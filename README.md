@@ -29,7 +29,7 @@ across the two summer nodes.
                |       |                  [ comparator ]--q------+
                |       +--- Rdac <--- [ DAC ] <---- y      |
                |                          [ DAC ] <---- q (direct path, one-tenth tap) --> summer
-          [ bias: beta multiplier, start-up, VDD/2, bias_ready ]
+          [ bias: beta multiplier, start-up, supply detector, VDD/2, bias_ready ]
 ```
 
 ## Pins
@@ -38,7 +38,7 @@ across the two summer nodes.
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | clk | input | 8 MHz CMOS clock, may run while en is low |
-| en | input | High enables the macro, low powers it down and resets the sequencer |
+| en | input | High enables the macro, low powers it down and resets the sequencer. May be tied high, because bias_ready waits for the supply (one crossed corner is open, `wake_ramp_crossing` in `signoff/pending`) |
 | inp, inn | input | IF input, common mode VDD/2 plus or minus 0.1 V, full scale VDD/2 differential peak |
 | trim[3:0] | input | Integration-capacitor code, static |
 | bit | output | Retimed one-bit stream, changes after the rising clk edge |

@@ -22,7 +22,7 @@ duty-cycled receiver that sleeps most of the time.
                |       |                  [ comparator ]--q------+
                |       +--- Rdac <--- [ DAC ] <---- y      |
                |                          [ DAC ] <---- q (direct path, one-tenth tap) --> summer
-          [ bias: beta multiplier, start-up, VDD/2, bias_ready ]
+          [ bias: beta multiplier, start-up, supply detector, VDD/2, bias_ready ]
 ```
 
 The two active-RC integrators form a resonator at fs/8. A resistive summer adds their outputs and a direct path
@@ -39,7 +39,7 @@ Gyroscopes", Procedia Chemistry 1 (2009), sections 2 and 3).
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | clk | input | 8 MHz CMOS clock, may run while en is low |
-| en | input | High enables the macro, low powers it down and resets the sequencer |
+| en | input | High enables the macro, low powers it down and resets the sequencer. May be tied high, because bias_ready waits for the supply |
 | inp, inn | input | IF input, common mode VDD/2 plus or minus 0.1 V |
 | trim[3:0] | input | Integration-capacitor code, static |
 | bit | output | Retimed one-bit stream, changes after the rising clk edge |
