@@ -89,7 +89,8 @@ slow_cold 5.21 mV, 0.299 V and 0.228 V, and 0.32 dB, and at fast_hot 5.86 mV, 0.
 eight tt mismatch samples gave tone errors of 0.02 dB to 0.34 dB and virtual-ground errors of 5.5 mV to 6.6 mV. A run
 that ngspice stops with "timestep too small" is repeated on gear at the same reltol, then also with vntol at 10 uV, and
 the bench prints each stop (`doc/failures.md`). Before the supply detector was added, slow_cold stopped this way in
-the bias start-up and ran through on gear. A tt loop run takes about 13 minutes with 8 cores busy. The wake rows take
+the bias start-up and ran through on gear. A tt loop run takes 658 s of CPU with its trim search (1417 s on gear
+before this round). The wake rows take
 the worst of three cases: a 10 us supply ramp with en tied high, counted from the supply reaching 95% (0.31 us, 0.82 us
 and 0.06 us at tt, slow_cold and fast_hot), and en rising just after and just before a clock edge at full supply.
 
