@@ -280,7 +280,7 @@ DR37) are not mended yet.
      - The model bench also runs each corner with the notch half a step (1.56%) off in the direction of its drift,
        both directions at tt, and prints ``residual_peak_sndr_db``, held to 42 dB by a row of the project's own.
        Three levers were tried (``doc/failures.md``).
-     - Row ``model_sndr_between_codes``: 43.25 dB at tt and 42.26 dB at slow_cold, 41.51 dB at fast_hot, listed in
+     - Row ``model_sndr_between_codes``: 43.24 dB at tt and 42.34 dB at slow_cold, 41.74 dB at fast_hot, listed in
        ``signoff/pending``.
    * - DR27
      - With en tied high, bias_ready followed a 10 us supply ramp and valid rose at 0.82 V with the bias 10% to 14%

@@ -48,11 +48,11 @@ across the two summer nodes.
 
 The OTA core and the capacitor bank are drawn. Every bench of `signoff/dabif.toml` simulates the drawn OTA through
 its extraction with parallel fingers merged and couplings under 0.1 fF moved to ground, and the drawn bank through
-Magic's extraction, while the other blocks are schematics with estimated wire loads. The figures below come from
-`signoff sim` runs of single benches on 2026-12-21 on the circuits of this tree, named in the last column, unless a row
-says otherwise. Worst values are over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs)
-and fast_hot (ff, 1.32 V, 85 C, res and cap bcs). The logic and flow rows are from 2026-12-21 on the logic of this
-tree, which this round did not change.
+Magic's extraction, while the other blocks are schematics with estimated wire loads. The figures below come from the
+sign-off run of `.ci/run` on a clean clone of commit 89f200c (2026-12-21), whose circuits, benches and model are those
+of this tree, and equal the `signoff sim` runs of single benches made while it was built. The bench is named in the
+last column. Worst values are over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and
+fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ tree, which this round did not change.
 | OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
 | CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
 | Notch, trim searched at 27 C and held | 3% or less | 1.28% (code 14) | fast_hot | extracted, `notch` |
-| Same, 8 mismatch samples at tt | 3% or less | 0.66% (code 7 in every sample) | tt | extracted, `notch`, 2026-12-20 |
+| Same, 8 mismatch samples at tt | 3% or less | 0.66% | tt | extracted, `notch` |
 | Active power at 1.2 V | 1.2 mW or less | 0.661 mW | tt | extracted, `power` |
 | Power-down current (stretch) | 2 uA or less | 1.70 uA | fast_hot | extracted, `powerdown` |
 | CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 85.3 degrees | fast_hot | extracted, `cmfb_loaded` |
@@ -68,9 +68,9 @@ tree, which this round did not change.
 | Enable to data valid, worst of the supply ramp with en high and two phases of en | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
 | Bias error when valid rises, same three cases | 2% or less | 1.26% (supply ramp) | fast_hot | extracted, `wake` |
 | Loop, virtual-ground error | 50 mV or less | 6.06 mV | tt | extracted, `loop` |
-| Loop, integrator peak swings | 0.5 V or less | 0.353 V and 0.257 V | tt, fast_hot | extracted, `loop` |
+| Loop, integrator peak swings | 0.5 V or less | 0.354 V and 0.257 V | tt, fast_hot | extracted, `loop` |
 | Loop, tone against the input | within 1 dB | 0.447 dB | fast_hot | extracted, `loop` |
-| Loop tone, 8 mismatch samples at tt | within 1 dB | 0.336 dB (sample 2) | tt | extracted, `loop` |
+| Loop tone, 8 mismatch samples at tt | within 1 dB | 0.550 dB (sample 4) | tt | extracted, `loop` |
 | Bias settled at start-up | 2% or less | under 1e-7 % | every corner | extracted, `startup` |
 | Worst setup slack of the routed logic, 5% derate | 0 ns or more | 9.432 ns | slow Liberty | routed, `flow` |
 | Worst hold slack of the routed logic, 5% derate | 0 ns or more | 0.116 ns | fast Liberty | routed, `flow` |
@@ -84,13 +84,14 @@ tree, which this round did not change.
 | Logic testbench failures, RTL and gate netlist | none | 0 | | Icarus, `sequencer` |
 | Logic outputs unknown after reset | none | 0 | | Icarus, `sequencer` |
 
-The loop runs on trapezoidal integration at reltol 1e-4. At tt it gave 6.06 mV, 0.353 V and 0.241 V, and 0.30 dB, at
+The loop runs on trapezoidal integration at reltol 1e-4. At tt it gave 6.06 mV, 0.354 V and 0.236 V, and 0.26 dB, at
 slow_cold 5.21 mV, 0.299 V and 0.228 V, and 0.32 dB, and at fast_hot 5.86 mV, 0.300 V and 0.257 V, and 0.45 dB. Its
-eight tt mismatch samples gave tone errors of 0.02 dB to 0.34 dB and virtual-ground errors of 5.5 mV to 6.6 mV. A run
+eight tt mismatch samples gave tone errors of 0.00 dB to 0.55 dB and virtual-ground errors of 5.8 mV to 6.8 mV, and
+every run of that sign-off ran through on trapezoidal integration. A run
 that ngspice stops with "timestep too small" is repeated on gear at the same reltol, then also with vntol at 10 uV, and
 the bench prints each stop (`doc/failures.md`). Before the supply detector was added, slow_cold stopped this way in
 the bias start-up and ran through on gear. A tt loop run takes 658 s of CPU with its trim search (1417 s on gear
-before this round). The wake rows take
+before this round), and `make test` took 2588 s on 8 cores in that CI run. The wake rows take
 the worst of three cases: a 10 us supply ramp with en tied high, counted from the supply reaching 95% (0.31 us, 0.82 us
 and 0.06 us at tt, slow_cold and fast_hot), and en rising just after and just before a clock edge at full supply.
 

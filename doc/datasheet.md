@@ -62,9 +62,9 @@ The figures come from three kinds of source, named in each row. *Extracted* mean
 simulated through their extraction, with the other blocks as schematics with estimated wire loads. *Schematic* means
 all blocks as schematics. *Model* means the real-number loop model of `model/dabif_model.sv`, whose block parameters
 come from block simulations at the same corner (below). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, rppd and cap_cmim wcs) and fast_hot (ff, 1.32 V, 85 C, rppd and cap_cmim bcs). Each figure was printed by a
-`signoff sim` run of its bench on the circuits of this release on 2026-12-21, unless the row says otherwise, and the
-worst of the three corners is given.
+-40 C, rppd and cap_cmim wcs) and fast_hot (ff, 1.32 V, 85 C, rppd and cap_cmim bcs). Each figure was printed by the
+sign-off run of `.ci/run` on a clean clone of commit 89f200c (2026-12-21), whose circuits, benches and model are those
+of this release, and the worst of the three corners is given.
 
 | Figure | Limit | Value | Corner | Source and bench |
 |---|---|---|---|---|
@@ -75,9 +75,9 @@ worst of the three corners is given.
 | First-integrator swing, model against transistors | within 10% | 5.24% | tt | model and extracted, `agreement` |
 | Replayed decisions unlike the transistors' where the summer exceeds 5 mV | 22 or fewer | 11 of 232 | tt | model and extracted, `agreement` |
 | Loop virtual-ground error at -6 dBFS | 50 mV or less | 6.06 mV | tt | extracted, `loop` |
-| Integrator peak swings at -6 dBFS | 0.5 V or less | 0.353 V and 0.257 V | tt, fast_hot | extracted, `loop` |
+| Integrator peak swings at -6 dBFS | 0.5 V or less | 0.354 V and 0.257 V | tt, fast_hot | extracted, `loop` |
 | Tone in the bitstream against the -6 dBFS input | within 1 dB | 0.447 dB | fast_hot | extracted, `loop` |
-| Same, 8 mismatch samples at tt | within 1 dB | 0.336 dB | tt | extracted, `loop` |
+| Same, 8 mismatch samples at tt | within 1 dB | 0.550 dB | tt | extracted, `loop` |
 | Enable or supply to data valid | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
 | Bias error when valid rises | 2% or less | 1.26% | fast_hot | extracted, `wake` |
 | Notch, trim searched at 27 C and held | within 3% of fs/8 | 1.28% (code 14) | fast_hot | extracted, `notch` |

@@ -226,7 +226,8 @@ tree now.
   0.331 V, 0.354 dB).
 - **Model SNDR between trim codes missed 42 dB at fast_hot.** With the notch moved half a step (1.56%) in the direction
   of the drift, the model bench gave 43.25 dB at tt, 42.26 dB at slow_cold and 41.51 dB at fast_hot, where the held
-  notch is then 2.83% low. Three levers were tried on the fast_hot parameters of that run (model runs over -40 dBFS to
+  notch is then 2.83% low. The CI run of commit 89f200c, whose block parameters differ from that run's only beyond
+  the sixth digit, gave 43.24 dB, 42.34 dB and 41.74 dB. Three levers were tried on the fast_hot parameters of that run (model runs over -40 dBFS to
   0 dBFS with twelve phases, on the parameters as printed to six digits, which read 41.35 dB unchanged):
   1. Comparator offset at its sampled 3 sigma (4.0 mV over 8 samples at tt, `make blocks`) instead of the 5 mV
      budget: 41.51 dB. Only with no offset at all does it reach 42.41 dB.
@@ -236,7 +237,7 @@ tree now.
      gave 42.06 dB, but the x2 bar would then fall below the 300 kOhm load floor.
 
   No lever closes the gap on its own. The loss comes from the 2.83% notch error, half a trim step plus rppd's drift
-  to 85 C, so the row stays in `signoff/pending` with its best bench figure of 41.51 dB. A smaller trim step (the
+  to 85 C, so the row stays in `signoff/pending` with its best bench figure of 41.74 dB. A smaller trim step (the
   plan's fifth trim bit) or a comparator whose offset is far below its budget would remove it.
 - **The model tests could not fail CI.** `tests/model.test` ended with tcltest's summary alone, so a failed case
   printed its failure and still exited 0. It now prints the tally as the other tests do and exits 1 on any failed
