@@ -21,42 +21,6 @@ namespace eval model_rig {
     variable decision_threshold 5e-3
 }
 
-# Write a deck from a project template with this run's header and netlist
-proc model_rig::write_deck {template name replacements} {
-    set cells {dabif_ota_core.sp dabif_capbank.sp dabif_summer.sp dabif_comparator.sp dabif_dac.sp dabif_bias.sp}
-    set body [notch_rig::expand [file join $notch_rig::root benches $template] $cells]
-    foreach {pattern value} $replacements {
-        if {![regsub -line $pattern $body [string map {\\ \\\\ & \\&} $value] body]} {
-            error "$template has no line matching '$pattern'"
-        }
-    }
-    set deck [file join $::env(SIGNOFF_DIR) $name]
-    set handle [open $deck w]
-    puts $handle "* [lindex [split $body \n] 0], $name"
-    puts $handle ".include $::env(SIGNOFF_HEADER)"
-    puts $handle ".include $::env(SIGNOFF_NETLIST)"
-    set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-    if {[string first $cells $body] < 0} {
-        puts $handle ".include $cells"
-    }
-    puts $handle [join [lrange [split $body \n] 1 end] \n]
-    close $handle
-    return $deck
-}
-
-# Read printed figures, each of which must be there and be a number
-proc model_rig::figures {text names} {
-    set result [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]
-            || ![string is double -strict $value]} {
-            error "the deck printed no $name"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
 # Integrator gain and Q from its transfer at w: H = G / (jw + w/Q).
 # G is negative for an inverting path, whose phase sits near +90 degrees.
 proc model_rig::integrator {real imaginary w} {
@@ -90,18 +54,18 @@ proc model_rig::measure {bench} {
     for {set unit 0} {$unit < 15} {incr unit} {
         append therm "\nr_therm$unit [expr {$unit < $code ? "high" : "0"}] therm$unit 1k"
     }
-    set deck [write_deck model_blocks.sp model_blocks.sp [list {^\.param code=\d+$} $therm]]
+    set deck [notch_rig::write_deck model_blocks.sp model_blocks.sp [list {^\.param code=\d+$} $therm]]
     puts "$bench: integrators, summer and noise at code $code"
-    set values [figures [notch_rig::ngspice $deck] {
+    set values [notch_rig::figures [notch_rig::ngspice $deck] {
         h21_re h21_im h12_re h12_im hin_re hin_im
         k1_re k2_re pole1_re pole1_im pole2_re pole2_im onoise_total}]
-    set deck [write_deck model_limits.sp model_limits.sp [list {^\.param code=\d+$} $therm]]
+    set deck [notch_rig::write_deck model_limits.sp model_limits.sp [list {^\.param code=\d+$} $therm]]
     puts "$bench: output limit, DAC levels and direct-path step"
-    set values [dict merge $values [figures [notch_rig::ngspice $deck] {limit_v k0_v dac_level_v}]]
+    set values [dict merge $values [notch_rig::figures [notch_rig::ngspice $deck] {limit_v k0_v dac_level_v}]]
     dict with values {}
 
     # Loaded DC gain of each integrator against its output swing
-    set deck [write_deck model_swing.sp model_swing.sp [list {^\.param code=\d+$} $therm]]
+    set deck [notch_rig::write_deck model_swing.sp model_swing.sp [list {^\.param code=\d+$} $therm]]
     puts "$bench: integrator gain against output swing"
     set names {}
     foreach integrator {1 2} {
@@ -109,16 +73,16 @@ proc model_rig::measure {bench} {
             lappend names int${integrator}_gain_${millivolts}mv
         }
     }
-    set gains [figures [notch_rig::ngspice $deck] $names]
+    set gains [notch_rig::figures [notch_rig::ngspice $deck] $names]
 
     # Comparator decision and the retiming flip-flop's clock to output
-    set deck [write_deck comparator.sp model_comparator.sp [list {^\.endc$} [join {
+    set deck [notch_rig::write_deck comparator.sp model_comparator.sp [list {^\.endc$} [join {
         "let ff_delay = -1"
         "meas tran ff_delay trig v(clk) val=$&vhalf td=186n rise=1 targ v(ffq) val=$&vhalf td=186n cross=1"
         "print ff_delay"
         ".endc"} \n]]]
     puts "$bench: comparator deck"
-    set delays [figures [notch_rig::ngspice $deck] {decision_ns ff_delay}]
+    set delays [notch_rig::figures [notch_rig::ngspice $deck] {decision_ns ff_delay}]
     dict with delays {}
     if {$ff_delay <= 0} {
         error "the comparator deck found no retimed edge"

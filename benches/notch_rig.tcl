@@ -6,6 +6,10 @@ namespace eval notch_rig {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable target 1e6
     variable search_target 0.0
+
+    # Leaf blocks, which the run's netlist holds
+    variable leaf_cells {dabif_ota_core.sp dabif_capbank.sp dabif_summer.sp dabif_comparator.sp dabif_dac.sp
+        dabif_bias.sp}
 }
 
 # Stop with a plain message when signoff did not start the bench
@@ -38,6 +42,48 @@ proc notch_rig::expand {path {skip {}}} {
         }
     }
     join $lines \n
+}
+
+# Write a run's deck from a project template.
+# The deck takes this run's header, netlist and the kit's standard cells, and
+# each pair of edits is a line pattern of the template and its replacement.
+proc notch_rig::write_deck {template name {edits {}} {title ""}} {
+    variable root
+    variable leaf_cells
+    set body [expand [file join $root benches $template] $leaf_cells]
+    foreach {pattern value} $edits {
+        if {![regsub -line $pattern $body [string map {\\ \\\\ & \\&} $value] body]} {
+            error "$template has no line matching '$pattern'"
+        }
+    }
+    if {$title eq ""} {
+        set title "[string range [lindex [split $body \n] 0] 2 end], $name"
+    }
+    set deck [file join $::env(SIGNOFF_DIR) $name]
+    set handle [open $deck w]
+    puts $handle "* $title"
+    puts $handle ".include $::env(SIGNOFF_HEADER)"
+    puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    if {[string first $cells $body] < 0} {
+        puts $handle ".include $cells"
+    }
+    puts $handle [join [lrange [split $body \n] 1 end] \n]
+    close $handle
+    return $deck
+}
+
+# Read printed figures, each of which must be there and be a number
+proc notch_rig::figures {text names} {
+    set result [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]
+            || ![string is double -strict $value]} {
+            error "the deck printed no $name"
+        }
+        dict set result $name $value
+    }
+    return $result
 }
 
 # Run an ngspice deck in batch mode and return its output
