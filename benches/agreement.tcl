@@ -36,15 +36,15 @@ if {[catch {
 }
 
 # Replay through the model's loop filter from the first measured cycle.
-# Model time counts periods from the first rising clock edge at 62.5 ns. The
+# Model time counts periods from the deck's first rising clock edge. The
 # bit read after edge m + 1 is the decision of edge m, which drives the DAC
 # from one period plus the retiming delay after edge m and the direct path
 # from the comparator's decision on. The model starts from the transistors'
 # states at that edge and makes its own decisions, which drive nothing.
-set period 125e-9
-set first_edge 62.5e-9
-set first 32
-set cycles 288
+set timing [notch_rig::loop_timing]
+set first_edge [dict get $timing first_edge]
+set first [expr {round([dict get $timing start] / [dict get $timing period])}]
+set cycles [expr {$first + 256}]
 set decisions [lrange $bits 1 end]
 if {[llength $decisions] < $cycles - 1 || [llength $summer] < $cycles} {
     puts stderr "agreement: the transistor run has [llength $decisions] decisions, [expr {$cycles - 1}] needed"
@@ -54,7 +54,7 @@ set replay [file join $env(SIGNOFF_DIR) replay_bits.txt]
 set handle [open $replay w]
 puts $handle [join $decisions \n]
 close $handle
-set tone [expr {33.0 * 8e6 / 256.0}]
+set tone [dict get $timing tone]
 set result [model::run $parameters replay $replay \
     amplitude [expr {$vdd / 4.0}] frequency $tone \
     phase [expr {2.0 * acos(-1) * $tone * $first_edge}] noise_rms 0.0 \

@@ -2,16 +2,18 @@
 # DABIF loop bitstream spectrum
 
 source [file join [file dirname [info script]] .. tools spectrum.tcl]
+source [file join [file dirname [info script]] loop_rig.tcl]
 
-set fs 8e6
+set timing [notch_rig::loop_timing]
+set fs [dict get $timing fs]
 set cycles [expr {[llength $argv] ? [lindex $argv 0] : 256}]
 set input_dbfs [expr {[llength $argv] > 1 ? [lindex $argv 1] : 20.0 * log10(0.5)}]
 if {![string is integer -strict $cycles] || $cycles < 256 || ![string is double -strict $input_dbfs]} {
     puts stderr "usage: loop_post.tcl ?CYCLES? ?LEVEL_DBFS?, at least 256 cycles"
     exit 2
 }
-set settle 32
-set tone_hz [expr {33 * $fs / 256}]
+set settle [expr {round([dict get $timing start] * $fs)}]
+set tone_hz [dict get $timing tone]
 
 # Read the clock and bit columns written by the deck
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]

@@ -6,27 +6,10 @@ source [file join [file dirname [info script]] notch_rig.tcl]
 # the deck's figures. Each pair of edits is a line pattern of the deck and
 # its replacement.
 proc notch_rig::loop {bench code cycles {edits {}}} {
-    variable root
-
     # Write the loop deck with that code
-    set body [expand [file join $root benches loop.sp]]
-    if {![regsub -line {^\.param code=\d+$} $body ".param code=$code" body]
-        || ![regsub -line {^(\.param start=\S+) stop=\{289/fs\}$} $body "\\1 stop={[expr {$cycles + 33}]/fs}" body]} {
-        error "benches/loop.sp has no '.param code=' or stop line to set"
-    }
-    foreach {pattern replacement} $edits {
-        if {![regsub -line $pattern $body [string map {\\ \\\\ & \\&} $replacement] body]} {
-            error "benches/loop.sp has no line matching '$pattern'"
-        }
-    }
-    set deck [file join $::env(SIGNOFF_DIR) loop.sp]
-    set handle [open $deck w]
-    puts $handle "* DABIF loop, trim code $code"
-    puts $handle ".include $::env(SIGNOFF_HEADER)"
-    puts $handle ".include $::env(SIGNOFF_NETLIST)"
-    puts $handle ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    puts $handle [join [lrange [split $body \n] 1 end] \n]
-    close $handle
+    set edits [concat [list {^\.param code=\d+$} ".param code=$code" \
+        { stop=\{289/fs\}$} " stop={[expr {$cycles + 33}]/fs}"] $edits]
+    set deck [write_deck loop.sp loop.sp $edits "DABIF loop, trim code $code"]
 
     # Run the transient at the corner's temperature.
     # Trapezoidal integration stopped with "timestep too small" at slow_cold,
@@ -71,12 +54,49 @@ proc notch_rig::loop {bench code cycles {edits {}}} {
     }
 
     # Read the deck's figures, each of which must have been measured
-    set figures [dict create]
-    foreach name {vg_error_mv int1_peak_v int2_peak_v valid_at} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-            error "the deck printed no $name"
+    figures $text {vg_error_mv int1_peak_v int2_peak_v valid_at}
+}
+
+# Read the loop deck's clock, tone and record timing from its .param lines
+# and clock source, so that the scripts that read its waveforms follow it
+proc notch_rig::loop_timing {} {
+    variable root
+    set handle [open [file join $root benches loop.sp]]
+    set text [read $handle]
+    close $handle
+    set known [dict create]
+    foreach {-> assignments} [regexp -all -inline -line {^\.param\s+(.*)$} $text] {
+        foreach {-> name value} [regexp -all -inline {(\w+)=(\{[^\}]*\}|\S+)} $assignments] {
+            set formula [regsub -all {\m([a-z_]\w*)\M(?!\()} [string trim $value "{}"] {[dict get $known \1]}]
+            if {![catch {expr [subst -nobackslashes $formula]} number]} {
+                dict set known $name $number
+            }
         }
-        dict set figures $name $value
     }
-    return $figures
+    if {![regexp -line {^vclk \S+ 0 pulse\(\S+ \S+ \{([^\}]*)\}} $text -> delay]} {
+        error "benches/loop.sp has no clock source to time"
+    }
+    dict set known first_edge [expr [subst -nobackslashes \
+        [regsub -all {\m([a-z_]\w*)\M(?!\()} $delay {[dict get $known \1]}]]]
+    foreach name {fs period tone start stop first_edge} {
+        if {![dict exists $known $name]} {
+            error "benches/loop.sp gives no value for $name"
+        }
+    }
+    return $known
+}
+
+# Read one bound of a row of the specification's limits
+proc notch_rig::limit {row bound} {
+    variable root
+    set handle [open [file join $root signoff dabif.limits.toml]]
+    set text [read $handle]
+    close $handle
+    foreach table [regexp -all -inline {\[\[spec\]\][^\[]*} $text] {
+        if {[regexp -line "^name = \"$row\"$" $table]
+            && [regexp -line "^$bound = (\\S+)$" $table -> value]} {
+            return $value
+        }
+    }
+    error "the limits give no $bound for the row $row"
 }
