@@ -14,7 +14,7 @@ KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdc
 KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
-.PHONY: all loop logic model flow records burst levels plots layout extracted plot netlist coefficients test test-tools blocks crossed long signoff pending clean
+.PHONY: all loop logic model flow records burst levels plots layout extracted plot netlist coefficients test test-tools blocks crossed long signoff results pending clean
 
 # Run the modulator at typical and print its tone and SNDR
 all: loop
@@ -105,6 +105,7 @@ test-tools: model
 	tclsh tests/merge_fingers.test
 	tclsh tests/reduce_wiring.test
 	tclsh tests/model.test
+	tclsh tests/results.test
 
 # Run each block's shortest bench at the crossed corners, outside CI
 crossed: logic extracted
@@ -113,9 +114,7 @@ crossed: logic extracted
 # Run the loop for 1056 measured cycles at each corner, outside CI
 LONG_CONFIG := build/long/dabif_long.toml
 long: logic extracted
-	mkdir -p build/long
-	{ cat $(SIGNOFF_CONFIG); printf '\n[[bench]]\nname = "loop_long"\ncommand = "tclsh benches/loop.tcl 1056"\n'; \
-	  sed -n '/^name = "loop"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 180\n'; } > $(LONG_CONFIG)
+	tclsh benches/config.tcl $(SIGNOFF_CONFIG) $(LONG_CONFIG) loop_long "tclsh benches/loop.tcl 1056" loop 180
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(LONG_CONFIG) loop_long --corner $$corner --samples 0 --out build/long/$$corner > build/long/$$corner.log 2>&1 & \
 	done; wait
@@ -126,12 +125,8 @@ long: logic extracted
 LEVEL_CONFIG := build/level/dabif_level.toml
 LEVEL_BENCHES := full_scale:0 two_below:-2
 levels: logic extracted
-	mkdir -p build/level
-	{ cat $(SIGNOFF_CONFIG); \
-	  for pair in $(LEVEL_BENCHES); do \
-	    printf '\n[[bench]]\nname = "loop_%s"\ncommand = "tclsh benches/loop.tcl 256 %s"\n' $${pair%%:*} $${pair#*:}; \
-	    sed -n '/^name = "loop"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 180\n'; \
-	  done; } > $(LEVEL_CONFIG)
+	tclsh benches/config.tcl $(SIGNOFF_CONFIG) $(LEVEL_CONFIG) \
+	  $(foreach pair,$(LEVEL_BENCHES),loop_$(word 1,$(subst :, ,$(pair))) "tclsh benches/loop.tcl 256 $(word 2,$(subst :, ,$(pair)))" loop 180)
 	for corner in tt slow_cold fast_hot; do \
 	  for pair in $(LEVEL_BENCHES); do \
 	    bench=loop_$${pair%%:*}; \
@@ -145,11 +140,8 @@ levels: logic extracted
 # figures, failures too, in doc/model_records.txt
 RECORDS_CONFIG := build/records/dabif_records.toml
 records: logic extracted model
-	mkdir -p build/records
-	{ cat $(SIGNOFF_CONFIG); printf '\n[[bench]]\nname = "model_records"\ncommand = "tclsh benches/model_records.tcl"\n'; \
-	  sed -n '/^name = "model"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 60\n'; \
-	  printf '\n[[bench]]\nname = "notch_codes"\ncommand = "tclsh benches/notch_codes.tcl"\n'; \
-	  sed -n '/^name = "notch"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; } > $(RECORDS_CONFIG)
+	tclsh benches/config.tcl $(SIGNOFF_CONFIG) $(RECORDS_CONFIG) \
+	  model_records "tclsh benches/model_records.tcl" model 60 notch_codes "tclsh benches/notch_codes.tcl" notch -
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(RECORDS_CONFIG) model_records --corner $$corner --samples 0 --out build/records/$$corner > build/records/$$corner.log 2>&1 & \
 	done; \
@@ -164,16 +156,19 @@ plots: records
 # Run the transistor loop through a +6 dBFS burst at tt, outside CI
 BURST_CONFIG := build/burst/dabif_burst.toml
 burst: logic extracted
-	mkdir -p build/burst
-	{ cat $(SIGNOFF_CONFIG); printf '\n[[bench]]\nname = "burst"\ncommand = "tclsh benches/burst.tcl"\n'; \
-	  sed -n '/^name = "loop"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 240\n'; } > $(BURST_CONFIG)
+	tclsh benches/config.tcl $(SIGNOFF_CONFIG) $(BURST_CONFIG) burst "tclsh benches/burst.tcl" loop 240
 	signoff sim $(BURST_CONFIG) burst --corner tt --samples 0 --out build/burst/tt | tee build/burst/tt.log
 
-# Print the open items even when sign-off fails
+# Tabulate the results and print the open items even when sign-off fails
 signoff: logic extracted model
 	status=0; signoff run $(CORE_CONFIG) || status=$$?; \
 	  signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_CONFIG) || status=$$?; \
+	  tclsh doc/results.tcl build/results.md $(CORE_CONFIG) $(SIGNOFF_CONFIG) && cat build/results.md || status=1; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Write the results table from the reports of the last sign-off run
+results:
+	tclsh doc/results.tcl doc/results.md $(CORE_CONFIG) $(SIGNOFF_CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
