@@ -16,25 +16,25 @@ module dabif_sequencer (
   // Hold everything in reset while the macro is off or the bias is starting.
   // The gate is asynchronous on purpose, so a supply ramp with en already high
   // cannot leave the counter in a random state.
-  logic armed_n;
-  assign armed_n = en & bias_ready;
+  logic armed;
+  assign armed = en & bias_ready;
 
   // Synchronize the arm signal on the free-running clock
   logic arm_first;
-  always_ff @(posedge clk or negedge armed_n)
-    if (!armed_n) {clock_enable, arm_first} <= 2'b00;
+  always_ff @(posedge clk or negedge armed)
+    if (!armed) {clock_enable, arm_first} <= 2'b00;
     else          {clock_enable, arm_first} <= {arm_first, 1'b1};
 
   // Count gated cycles up to the valid point
   logic [3:0] count;
-  always_ff @(posedge clk_gated or negedge armed_n)
-    if (!armed_n)                  count <= '0;
+  always_ff @(posedge clk_gated or negedge armed)
+    if (!armed)                  count <= '0;
     else if (count != VALID_COUNT) count <= count + 4'd1;
 
   // Release the integrators, then flag valid data
   logic integrate;
-  always_ff @(posedge clk_gated or negedge armed_n)
-    if (!armed_n) begin
+  always_ff @(posedge clk_gated or negedge armed)
+    if (!armed) begin
       integrate <= 1'b0;
       valid     <= 1'b0;
     end else begin

@@ -4,7 +4,9 @@
 
 module sequencer_reset_tb;
 
-  localparam int OUTPUTS = 18;
+  localparam int  OUTPUTS = 18;
+  localparam int  EDGES   = 16;
+  localparam real PERIOD  = 125.0;
 
   // Inputs unknown at power-up, the kit's flip-flops too
   logic       clk = 1'bx;
@@ -30,8 +32,30 @@ module sequencer_reset_tb;
     endcase
   endfunction
 
-  logic [OUTPUTS-1:0] unknown = '0;
-  int                 count = 0;
+  // Drive every trim code with the clocks stopped and count the outputs that
+  // are unknown for any of them
+  task automatic count_unknowns(input string phase, output int count);
+    logic [OUTPUTS-1:0] unknown;
+    unknown = '0;
+    for (int code = 0; code < 16; code++) begin
+      trim = code;
+      #10;
+      for (int index = 0; index < OUTPUTS; index++)
+        if ($isunknown(outputs[index]))
+          unknown[index] = 1'b1;
+    end
+    count = 0;
+    for (int index = 0; index < OUTPUTS; index++)
+      if (unknown[index]) begin
+        count++;
+        $display("sequencer_reset_tb: %s is unknown after %s", output_name(index), phase);
+      end
+    $display("sequencer_reset_tb: outputs after %s %b", phase, outputs);
+    $display("sequencer_reset_tb: %0d unknown outputs after %s", count, phase);
+  endtask
+
+  int after_reset;
+  int after_release;
 
   initial begin
     $display("sequencer_reset_tb: gate netlist, flip-flops unknown at start");
@@ -44,24 +68,27 @@ module sequencer_reset_tb;
     en = 1'b0;
     bias_ready = 1'b0;
     #10;
+    count_unknowns("reset", after_reset);
 
-    // Drive every trim code and mark outputs that stay unknown
-    for (int code = 0; code < 16; code++) begin
-      trim = code;
-      #10;
-      for (int index = 0; index < OUTPUTS; index++)
-        if ($isunknown(outputs[index]))
-          unknown[index] = 1'b1;
+    // Release and run both clocks
+    // Every flip-flop must have left the unknown state by then, because the
+    // counter reaches its valid count after 13 gated edges.
+    en = 1'b1;
+    bias_ready = 1'b1;
+    #10;
+    $display("sequencer_reset_tb: released, running %0d edges of clk and clk_gated", EDGES);
+    repeat (EDGES) begin
+      #(PERIOD / 2);
+      clk = 1'b1;
+      clk_gated = 1'b1;
+      #(PERIOD / 2);
+      clk = 1'b0;
+      clk_gated = 1'b0;
     end
+    #10;
+    count_unknowns("release", after_release);
 
-    // Count and name them
-    for (int index = 0; index < OUTPUTS; index++)
-      if (unknown[index]) begin
-        count++;
-        $display("sequencer_reset_tb: %s is unknown after reset", output_name(index));
-      end
-    $display("sequencer_reset_tb: outputs after reset %b", outputs);
-    $display("sequencer_reset_tb: done, %0d unknown outputs", count);
+    $display("sequencer_reset_tb: done, %0d unknown outputs", after_reset + after_release);
     $finish;
   end
 
