@@ -104,6 +104,7 @@ test-tools: model
 	tclsh tests/trim.test
 	tclsh tests/merge_fingers.test
 	tclsh tests/reduce_wiring.test
+	tclsh tests/liberty.test
 	tclsh tests/model.test
 
 # Run each block's shortest bench at the crossed corners, outside CI

@@ -187,7 +187,7 @@ not the committed gate netlist `circuit/dabif_logic.sp` that the benches simulat
 | `rtl/` | Wake-up sequencer and trim decoder in SystemVerilog, the synthesis script and the gate-netlist writer |
 | `flow/` | Configuration, constraints and run script of the logic's place and route |
 | `model/` | Real-number loop model and its runner in SystemVerilog, the Tcl procedures that run it, and the coefficient solve |
-| `tools/` | Bitstream spectrum measurement and the trim search (Tcl) |
+| `tools/` | Bitstream spectrum measurement, the trim search and the Liberty hold reader (Tcl) |
 | `tests/` | Tests of the Tcl procedures, the model, the finger merge and the wiring reduction, the sequencer's testbench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/`. `tests/corner_parameters.tcl` writes `tests/cases/model_corners.txt` from the model bench's runs at the three corners |
 | `signoff/` | Sign-off configurations, the copies of the locked limits, and the list of open items |
 | `doc/` | Datasheet with its curves and their scripts, the model's long records, design-review table, failure notes and crossed-corner figures |
