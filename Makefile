@@ -97,6 +97,8 @@ blocks: logic extracted
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner slow_cold --out build/blocks/comparator_slow_cold
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner fast_hot --out build/blocks/comparator_fast_hot
 	signoff sim $(SIGNOFF_CONFIG) comparator_offset --corner tt --samples 8 --out build/blocks/comparator_offset
+	signoff sim $(SIGNOFF_CONFIG) clocking --corner slow_cold --out build/blocks/clocking_slow_cold
+	signoff sim $(SIGNOFF_CONFIG) clocking --corner fast_hot --out build/blocks/clocking_fast_hot
 	signoff sim $(SIGNOFF_CONFIG) bias --corner tt --out build/blocks/bias
 
 test-tools: model
