@@ -161,6 +161,7 @@ foreach config $configs {
 
     # Read the netlist that each row was judged on
     set netlists [dict create]
+    set each [dict create]
     set csv [split [string trim [slurp [file join $folder spec values.csv]]] \n]
     if {[lindex $csv 0] ne "row,where,value,unit,netlist"} {
         stop "$folder/spec/values.csv has the header '[lindex $csv 0]'"
@@ -171,12 +172,13 @@ foreach config $configs {
             stop "$folder/spec/values.csv has the line '$line'"
         }
         dict lappend netlists [lindex $fields 0] [lindex $fields 4]
+        dict lappend each [lindex $fields 0] "[lindex $fields 1] [lindex $fields 2]"
     }
 
     lappend lines "" "## $name" "" \
         "Run of commit $commit, report of $date, verdict $verdict." "" \
-        "| Row | Limit | Figure | Where | Source | Status |" \
-        "|---|---|---|---|---|---|"
+        "| Row | Limit | Figure | Where | Source | Status | Each corner or sample |" \
+        "|---|---|---|---|---|---|---|"
     set rows [spec_rows $config]
     foreach row $rows {
         set row_name [dict get $row name]
@@ -191,12 +193,13 @@ foreach config $configs {
             set sources [lsort -unique [lmap netlist [dict get $netlists $row_name] {source_of $row $netlist}]]
         }
         set source [join $sources " and "]
+        set values [expr {[dict exists $each $row_name] ? [join [dict get $each $row_name] ", "] : ""}]
         if {[dict exists $row stretch] && [dict get $row stretch]} {
             append state ", stretch"
         }
         set figure [expr {[string is double -strict $worst] ? "$worst$unit" : $worst}]
         set about [string trimright [lindex [split [string map {". " \x01} $about] \x01] 0] .]
-        lappend lines "| $about (`$row_name`) | [limit_text $row $unit] | $figure | $where | $source | $state |"
+        lappend lines "| $about (`$row_name`) | [limit_text $row $unit] | $figure | $where | $source | $state | $values |"
     }
 
     # List the planted faults and what caught them

@@ -51,19 +51,19 @@ proc rewrite {file map folder} {
 # Known rows
 test minimum-row {a min row takes the sign-off's worst, its corner and the extracted source} -body {
     row [tabulate] gain
-} -result {{Loaded DC gain} {40 dB or more} {40.8 dB} slow_cold extracted met}
+} -result {{Loaded DC gain} {40 dB or more} {40.8 dB} slow_cold extracted met {tt 41.9, slow_cold 40.8}}
 
 test model-row {a model figure is named model whatever netlist it ran on} -body {
     lrange [row [tabulate] sndr] 2 end
-} -result {{41.74 dB} fast_hot model pending}
+} -result {{41.74 dB} fast_hot model pending {fast_hot 41.74}}
 
 test stretch-row {a stretch row says so} -body {
     lrange [row [tabulate] leak] 1 end
-} -result {{2.0 uA or less} {1.7 uA} fast_hot extracted {met, stretch}}
+} -result {{2.0 uA or less} {1.7 uA} fast_hot extracted {met, stretch} {fast_hot 1.7}}
 
 test both-bounds {a row with both bounds states both, from the project's own configuration} -body {
     lrange [row [tabulate] swing] 1 end
-} -result {{0.1 V or more, 0.5 V or less} {0.354 V} tt schematic {met on the schematic}}
+} -result {{0.1 V or more, 0.5 V or less} {0.354 V} tt schematic {met on the schematic} {tt 0.354}}
 
 test row-order {rows follow the limits and then the project's own rows} -body {
     set text [tabulate]
