@@ -29,8 +29,10 @@ set_max_delay [expr {$clk_period / 2}] -from [get_ports {trim0 trim1 trim2 trim3
 set_false_path -hold -from [get_ports {trim0 trim1 trim2 trim3}] -to [get_ports therm*]
 
 # Budget the clock gate enable.
-# The gate's latch closes on the rising clk edge behind an input buffer, so
-# clock_enable must change no sooner than 0.5 ns after that edge.
+# The synchronizer and the clock gate both run on clk_buf, and the gate's
+# Liberty hold of GATE against CLK is at most 0.112 ns at the fast corner. The
+# 0.5 ns budget keeps the other 0.388 ns for skew between the two clock pins,
+# which the macro's clock wiring does not bound yet.
 set_output_delay -max $budget -clock clk [get_ports clock_enable]
 set_output_delay -min -0.5 -clock clk [get_ports clock_enable]
 
