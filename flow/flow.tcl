@@ -25,36 +25,42 @@ puts "flow: running the stock flow in $work"
 exec {*}$flow finish >@ stdout 2>@ stderr
 puts "flow: finished after [expr {[clock seconds] - $start}] s"
 
-# Read the flow's Liberty lists
-set printed [exec {*}$flow print-SLOW_LIB_FILES print-FAST_LIB_FILES]
-foreach corner {slow fast} {
-  set name [string toupper $corner]_LIB_FILES
-  if {![regexp -line "^$name: *(\\S.*)$" $printed -> files($corner)]} {
+# Read the flow's Liberty and LEF lists
+set names {SLOW_LIB_FILES FAST_LIB_FILES TECH_LEF SC_LEF}
+set printed [exec {*}$flow {*}[lmap name $names {string cat print- $name}]]
+foreach name $names {
+  if {![regexp -line "^$name: *(\\S.*)$" $printed -> value]} {
     error "flow: make printed no $name"
   }
+  set env($name) [string trim $value]
 }
 
 # Load the routed design at both corners
-define_corners slow fast
-foreach corner {slow fast} {
-  foreach file $files($corner) {
-    read_liberty -corner $corner $file
-  }
-}
+source [file join $root flow timing.tcl]
+read_corners $env(SLOW_LIB_FILES) $env(FAST_LIB_FILES)
 read_db [file join $results 6_final.odb]
 read_sdc [file join $root flow dabif_logic.sdc]
 read_spef [file join $results 6_final.spef]
 set_propagated_clock [all_clocks]
 
-# Report each corner
-foreach corner {slow fast} {
-  set setup($corner) [sta::worst_slack -corner $corner -max]
-  set hold($corner) [sta::worst_slack -corner $corner -min]
-  puts [format "flow: %s corner, setup slack %.3f ns, hold slack %.3f ns" \
-    $corner $setup($corner) $hold($corner)]
-}
+# Write the routed netlist with every placed cell for the sequencer bench.
+# The flow's own 6_final.v leaves out the fill cells.
+write_verilog [file join $results dabif_logic_routed.v]
+
+# Report the routed design
+set timing(routed) [report_netlist routed]
 report_checks -path_delay max -group_path_count 3 -format end
 report_checks -path_delay min -group_path_count 3 -format end
+
+# Time the committed gate netlist in a session of its own.
+# OpenROAD holds one design at a time, and the benches simulate this one.
+puts "flow: timing the committed gate netlist"
+set env(TIMING_RESULT) [file join $work committed_timing.txt]
+file delete $env(TIMING_RESULT)
+exec openroad -no_init -no_splash -exit [file join $root flow committed.tcl] >@ stdout 2>@ stderr
+set handle [open $env(TIMING_RESULT)]
+set timing(committed) [read $handle]
+close $handle
 
 # Count the detailed-route violations.
 # drt logs its count after every pass and lists the last pass's violations in
@@ -73,15 +79,21 @@ if {$listed != $violations} {
   error "flow: the route report lists $listed violations against $violations in the log"
 }
 
-# Print the figures, worst over both corners
-set setup_slack [expr {min($setup(slow), $setup(fast))}]
-set hold_slack [expr {min($hold(slow), $hold(fast))}]
-foreach slack [list $setup_slack $hold_slack] {
-  if {abs($slack) > 1e6} {
-    error "flow: a check has no constrained path"
+# Print each netlist's figures, then the worse of the two
+foreach netlist {routed committed} {
+  foreach check {setup hold} {
+    set path [dict get $timing($netlist) $check]
+    puts [format "%s_%s_slack_ns = %.3f" $netlist $check [dict get $path slack]]
+    if {![info exists worst($check)] || [dict get $path slack] < [dict get $worst($check) slack]} {
+      set worst($check) [dict set path netlist $netlist]
+    }
   }
 }
-puts [format "setup_slack_ns = %.3f" $setup_slack]
-puts [format "hold_slack_ns = %.3f" $hold_slack]
+foreach check {setup hold} {
+  set path $worst($check)
+  puts [format "flow: worst %s path in the %s netlist at the %s corner, from %s to %s (%s)" $check \
+    [dict get $path netlist] [dict get $path corner] [dict get $path start] [dict get $path end] [dict get $path kind]]
+  puts [format "%s_slack_ns = %.3f" $check [dict get $path slack]]
+}
 puts "route_violations = $violations"
 puts "flow: done after [expr {[clock seconds] - $start}] s"
