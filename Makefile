@@ -42,9 +42,19 @@ build/logic/dabif_logic.vvp: build/logic/dabif_logic.sp
 	  iverilog -g2012 -o $@ -s dabif_logic $$scratch/logic.v $$scratch/cells.v $(KIT_VERILOG)/sg13g2_udp.v; \
 	  status=$$?; rm -rf $$scratch; exit $$status
 
-# Route the logic through the stock flow in build/flow and print its slack and violations
-flow:
-	openroad -no_init -no_splash -exit flow/flow.tcl
+# Route the logic through the stock flow in build/flow, time the routed and
+# the committed netlists, and print their slack and the route violations
+ROUTED_NETLIST := build/flow/results/ihp-sg13g2/dabif_logic/base/dabif_logic_routed.v
+FLOW_SOURCES   := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv \
+                  flow/config.mk flow/dabif_logic.sdc flow/flow.tcl flow/timing.tcl flow/committed.tcl
+FLOW_RUN       := openroad -no_init -no_splash -exit flow/flow.tcl
+
+flow: logic
+	$(FLOW_RUN)
+
+# Route again for the sequencer bench only when the sources have changed
+$(ROUTED_NETLIST): $(FLOW_SOURCES) build/logic/dabif_logic.sp
+	$(FLOW_RUN)
 
 # Compile the real-number loop model
 model: build/model/obj/dabif_model
@@ -88,7 +98,7 @@ coefficients: logic extracted
 	  tclsh model/coefficients.tcl -tau $$tau -comparator 2.5 -excess 1.0
 
 # What CI runs
-test: logic extracted model test-tools blocks signoff
+test: logic extracted model flow test-tools blocks signoff
 
 # Run the block benches that no row uses, at the corners where their budgets
 # bind
@@ -169,8 +179,9 @@ burst: logic extracted
 	  sed -n '/^name = "loop"$$/,/^$$/p' $(SIGNOFF_CONFIG) | grep '^cell'; printf 'minutes = 240\n'; } > $(BURST_CONFIG)
 	signoff sim $(BURST_CONFIG) burst --corner tt --samples 0 --out build/burst/tt | tee build/burst/tt.log
 
-# Print the open items even when sign-off fails
-signoff: logic extracted model
+# Print the open items even when sign-off fails.
+# The sequencer bench simulates the routed netlist from build/flow.
+signoff: logic extracted model $(ROUTED_NETLIST)
 	status=0; signoff run $(CORE_CONFIG) || status=$$?; \
 	  signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_CONFIG) || status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

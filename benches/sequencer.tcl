@@ -16,12 +16,16 @@ if {![info exists env(PDK_ROOT)]} {
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set rtl {rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv}
 set gates build/logic/dabif_logic.v
-set needed [concat $rtl [list tests/sequencer_tb.sv tests/sequencer_reset_tb.sv tests/sequencer_bus.sv $gates \
+set routed build/flow/results/ihp-sg13g2/dabif_logic/base/dabif_logic_routed.v
+set needed [concat $rtl [list tests/sequencer_tb.sv tests/sequencer_reset_tb.sv tests/sequencer_bus.sv $gates $routed \
     [file join $kit sg13g2_stdcell.v] [file join $kit sg13g2_udp.v]]]
 foreach path $needed {
     if {![file isfile $path]} {
         if {$path eq $gates} {
             stop "$path is missing; run make logic first"
+        }
+        if {$path eq $routed} {
+            stop "$path is missing; run make flow first"
         }
         stop "$path is missing"
     }
@@ -59,15 +63,23 @@ set handle [open [file join $folder cells.v] w]
 puts $handle [join $cells \n]
 close $handle
 
-# Give the gate netlist the kit's time unit
-set handle [open $gates]
-set netlist [read $handle]
-close $handle
-set handle [open [file join $folder logic.v] w]
-puts $handle "`timescale 1ns/10ps"
-puts -nonewline $handle $netlist
-close $handle
-set gate_sources [list [file join $folder logic.v] [file join $folder cells.v] [file join $kit sg13g2_udp.v]]
+# Give both netlists the kit's time unit.
+# The routed netlist also holds the flow's fill cells, which the kit models as
+# empty modules.
+proc with_time_unit {source name} {
+    global folder kit
+    set handle [open $source]
+    set netlist [read $handle]
+    close $handle
+    set copy [file join $folder $name.v]
+    set handle [open $copy w]
+    puts $handle "`timescale 1ns/10ps"
+    puts -nonewline $handle $netlist
+    close $handle
+    return [list $copy [file join $folder cells.v] [file join $kit sg13g2_udp.v]]
+}
+set gate_sources [with_time_unit $gates logic]
+set routed_sources [with_time_unit $routed routed]
 
 # Compile and run one testbench, returning its output
 proc simulate {name top sources {defines {}}} {
@@ -105,11 +117,12 @@ proc result {name output pattern} {
     return [lindex $found 1]
 }
 
-# Run the self-checking bench on the RTL and on the gate netlist
+# Run the self-checking bench on the RTL, the gate netlist and the routed netlist
 set total 0
 foreach {name defines sources} [list \
         sequencer_rtl {} [concat tests/sequencer_tb.sv tests/sequencer_bus.sv $rtl] \
-        sequencer_gates {-DGATES} [concat tests/sequencer_tb.sv tests/sequencer_bus.sv $gate_sources]] {
+        sequencer_gates {-DGATES} [concat tests/sequencer_tb.sv tests/sequencer_bus.sv $gate_sources] \
+        sequencer_routed {-DROUTED} [concat tests/sequencer_tb.sv tests/sequencer_bus.sv $routed_sources]] {
     set output [simulate $name sequencer_tb $sources $defines]
     set count [result $name $output {^sequencer_tb: done, (\d+) failures$}]
     puts "sequencer: $name has $count failures"

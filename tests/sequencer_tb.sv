@@ -18,7 +18,9 @@ module sequencer_tb;
   localparam real OFF_TIME  = 1000.0;
   localparam int  MESSAGES  = 20;
 
-`ifdef GATES
+`ifdef ROUTED
+  localparam string BUILD = "routed netlist";
+`elsif GATES
   localparam string BUILD = "gate netlist";
 `else
   localparam string BUILD = "RTL";

@@ -133,7 +133,7 @@ item is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | Runs the modulator once at the typical corner and prints its trim code, the loop figures, the bitstream's tone (`tone_dbfs`, `tone_error_db`) and in-band SNDR (`sndr_db`) |
-| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, compiles the model, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, and prints `signoff/pending` |
+| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, compiles the model, routes the logic, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, and prints `signoff/pending` |
 | `make layout` | Draws the OTA core and the capacitor bank into `build/layout/*.gds` and fails on any Magic DRC error |
 | `make extracted` | Extracts the drawn OTA, merges its parallel fingers and moves its couplings under 0.1 fF to ground, for the netlist that the benches simulate |
 | `make plot` | Writes `doc/layout_core.png` from the drawn cells |
@@ -141,7 +141,7 @@ item is listed in `signoff/pending`.
 | `make crossed` | Runs each block's shortest bench at six crossed corners (`doc/crossed_corners.md`) |
 | `make long` | Runs the loop for 1056 measured cycles at each locked corner |
 | `make netlist` | Resynthesizes the logic and refreshes the committed gate netlist `circuit/dabif_logic.sp` |
-| `make flow` | Routes the logic through the stock OpenROAD flow in `build/flow` and prints its worst slack and route violations |
+| `make flow` | Routes the logic through the stock OpenROAD flow in `build/flow`, times the routed and the committed netlists, and prints their worst slack and the route violations |
 | `make model` | Compiles the real-number loop model with Verilator into `build/model` |
 | `make records` | Runs the model's long records at every corner (SNDR against level, a 65536-sample spectrum) and the notch at every trim code, and writes `doc/model_records.txt` |
 | `make plots` | Runs `make records` and a wake-up run at tt, and writes the datasheet's curves (`doc/*.png`) with gnuplot |
@@ -159,11 +159,16 @@ sample before its transient, so its code is never taken from a table.
 The logic (`dabif_logic`, the sequencer and the trim decoder) is placed and routed by the stock OpenROAD-flow-scripts
 for the ihp-sg13g2 platform, which `$FLOW_HOME` must point to. `flow/flow.tcl` runs the flow from the SystemVerilog
 sources through detailed routing with `flow/config.mk` and `flow/dabif_logic.sdc`, then reloads the routed design with
-its extracted parasitics and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations`. The flow repairs and
-times at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with the derate of the SDC, and the
-slacks printed are the worst of the two. Under `signoff` the bench `flow` runs the same script in its own run folder,
-and either way each run starts from an empty work folder with a fixed routing seed. A run takes two to three minutes
-on 8 cores. The flow's `make lvs` does not work as installed and is not used.
+its extracted parasitics and times it. The flow repairs and times at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners with the derate of the SDC. The script then times the committed gate netlist
+(`build/logic/dabif_logic.v`, from which `circuit/dabif_logic.sp` is written) in a second OpenROAD session with the
+same constraints, corners and derate, with ideal wires and clocks because it has no layout. For each netlist and
+corner it prints the worst setup and hold slack with the start and end points of the path, then each netlist's worst
+(`routed_setup_slack_ns`, `committed_hold_slack_ns` and so on). `setup_slack_ns` and `hold_slack_ns` are the worse of
+the two netlists, printed after the path that sets them, and `route_violations` follows. Under `signoff` the bench
+`flow` runs the same script in its own run folder, and either way each run starts from an empty work folder with a
+fixed routing seed. A run takes two to three minutes on 8 cores. The flow's `make lvs` does not work as installed and
+is not used.
 
 Both clocks have the 125 ns period, and `clk_gated` is timed as a second clock in phase with `clk` because the clock
 gate and its buffer lie outside the logic. The constraints that are not plain port budgets are listed below.
@@ -172,10 +177,16 @@ gate and its buffer lie outside the logic. The constraints that are not plain po
 |---|---|---|
 | en, bias_ready | 10 ns to every register, no hold or removal check | Asynchronous reset, released through the synchronizer while `clk_gated` is stopped |
 | trim0 to trim3 | 62.5 ns to therm0 to therm14, no hold check | Static code |
-| clock_enable | Changes 0.5 ns or more after the rising `clk` edge | Hold of the clock gate's latch behind the input clock buffer |
+| clock_enable | Changes 0.5 ns or more after the rising `clk` edge | Hold of the clock gate's latch (0.112 ns at most in the kit's fast Liberty), plus 0.388 ns for skew on `clk_buf`, which clocks both the synchronizer and the gate |
 
 The flow synthesizes the RTL on its own and adds port buffers, a clock tree and hold delays, so the routed netlist is
-not the committed gate netlist `circuit/dabif_logic.sp` that the benches simulate.
+not the committed gate netlist that the benches simulate. The synthesis of the committed netlist (`rtl/synth.tcl`)
+therefore puts two delay cells (`sg13g2_dlygate4sd3_1`) on clock_enable itself, so that both netlists meet the same
+budget. The flow also writes the routed netlist with its fill cells to
+`build/flow/results/ihp-sg13g2/dabif_logic/base/dabif_logic_routed.v`, and the bench `sequencer` runs its testbench on
+it as well as on the RTL and the committed netlist, with the kit's own models of the fill cells. Because sign-off
+benches share no results, you must run `make flow` before `signoff sim` of that bench, and `make test` runs the flow
+before the sign-off. Without the routed netlist the bench fails.
 
 ## Tree
 
@@ -185,7 +196,7 @@ not the committed gate netlist `circuit/dabif_logic.sp` that the benches simulat
 | `layout/` | Magic script of the drawn core, the finger merge and wiring reduction for its extraction, and the layout plot |
 | `benches/` | ngspice decks, the notch rig and search, the command benches of the loop, model, agreement, sequencer and flow, and the crossed-corner runner |
 | `rtl/` | Wake-up sequencer and trim decoder in SystemVerilog, the synthesis script and the gate-netlist writer |
-| `flow/` | Configuration, constraints and run script of the logic's place and route |
+| `flow/` | Configuration, constraints and run script of the logic's place and route, and the timing of the routed and committed netlists |
 | `model/` | Real-number loop model and its runner in SystemVerilog, the Tcl procedures that run it, and the coefficient solve |
 | `tools/` | Bitstream spectrum measurement and the trim search (Tcl) |
 | `tests/` | Tests of the Tcl procedures, the model, the finger merge and the wiring reduction, the sequencer's testbench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/`. `tests/corner_parameters.tcl` writes `tests/cases/model_corners.txt` from the model bench's runs at the three corners |
