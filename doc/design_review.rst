@@ -251,8 +251,7 @@ Third round
 After the drawn core, the model, the logic and the datasheet had landed, four reviewers who had no part in them each
 read one part of the tree: the circuits and benches, the model and the headline figure, the logic with its flow and
 the documents, and the CPU cost of the transistor loop. They reran benches and the model in copies, read waveforms of
-a 93-cycle tt loop and profiled a 73-cycle loop deck. The findings on the logic and the documents (DR30, DR33 to
-DR37) are not mended yet.
+a 93-cycle tt loop and profiled a 73-cycle loop deck.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +306,19 @@ DR37) are not mended yet.
        transistor summer exceeds 5 mV.
      - Row ``agreement_decisions`` (22 edges or fewer). ``tests/model.test`` shows a flipped x2 weight and a removed
        direct path above that limit.
+   * - DR30
+     - The routed logic's hold slack came from two delay cells that the flow put on clock_enable. The committed gate
+       netlist, which every bench simulates, had none and gave -0.39 ns at the fast corner against the 0.5 ns that
+       the constraints ask of clock_enable.
+     - Serious
+     - The synthesis of the committed netlist puts two ``sg13g2_dlygate4sd3_1`` on clock_enable. The 0.5 ns budget
+       stays: it is the clock gate's largest hold in the kit's fast Liberty (0.112 ns) plus 0.388 ns for skew on
+       ``clk_buf``, which clocks both the synchronizer and the gate. ``flow/flow.tcl`` also times the committed
+       netlist with the same constraints, corners and derate, prints the start and end of each worst path, and
+       reports the worse of the two netlists. The ``sequencer`` bench also runs its testbench on the routed netlist.
+     - Rows ``flow_setup`` and ``flow_hold`` (the worse of the routed and committed netlists, 0.078 ns hold on the
+       committed netlist at the fast corner in ``make flow`` here) and ``logic_bench`` (RTL, gate and routed
+       netlists).
    * - DR31
      - A loop run costs about 1,140 Newton iterations a period, and its retry fell back to reltol 1e-3.
      - Serious
@@ -319,6 +331,32 @@ DR37) are not mended yet.
      - Moderate
      - The bar is 270 kOhm, and the solve at the measured 38.3 ns gives c0 = 0.588, c1 = 0.477 and c2 = -0.673.
      - ``make coefficients`` (residual 5.45e-3) and the ``summer`` bench.
+   * - DR35
+     - The reset test counted unknown outputs only just after reset, and still printed 0 with the counter's reset
+       removed.
+     - Moderate
+     - The test also counts unknown outputs after en and bias_ready rise and 16 edges of both clocks, and the
+       figure is the sum. The signal ``armed_n``, which is high when armed, is renamed ``armed``.
+     - Row ``logic_reset``, and the planted fault ``tests/faults/sequencer_count_reset.patch``, which removes the
+       counter's reset and must fail that row (2 unknown outputs after the release in a run of the fault here).
+   * - DR36
+     - The setup slack of 9.432 ns was the en to reset path under its 10 ns limit, not a clock path, and the
+       retiming flip-flop's hold was judged by no row.
+     - Moderate
+     - The flow prints the start and end points of every worst path. The comparator bench's post script reads the
+       largest hold of ``sg13g2_dfrbp_1`` (D against the rising CLK) from the kit's Liberty with
+       ``tools/liberty.tcl`` and prints the comparator's clock to output less that hold.
+     - Row ``retime_margin`` (0.1 ns or more at fast_hot, 0.840 ns in a ``signoff sim`` run here) and
+       ``tests/liberty.test``.
+   * - DR37
+     - The README, the datasheet and the review table retyped the same figures, the README dropped ``wake_bias``,
+       and the datasheet never addressed its reader.
+     - Moderate
+     - ``doc/results.tcl`` writes ``doc/results.md`` from the reports of ``signoff run`` on both configurations, with
+       each row's limit, worst figure, corner, source and every corner's value, and the commit and date of the run.
+       ``make test`` writes it to ``build/results.md`` and prints it. The README and the datasheet cite it and keep
+       only the figures that no row makes, each with its run, and the datasheet is written as a user guide.
+     - ``tests/results.test``, and ``doc/results.md`` from the CI run that it names.
    * - DR38
      - The datasheet quoted the SNDR to 0.3 dB, about one standard deviation.
      - Moderate

@@ -242,3 +242,27 @@ tree now.
 - **The model tests could not fail CI.** `tests/model.test` ended with tcltest's summary alone, so a failed case
   printed its failure and still exited 0. It now prints the tally as the other tests do and exits 1 on any failed
   case.
+
+## Fourth round: logic timing, drivers into the analog blocks and the results table
+
+- **Committed gate netlist missed its hold on clock_enable.** Timed with the flow's own constraints, the netlist that
+  every bench simulates gave -0.383 ns of hold slack at the fast corner, because the flow's hold repair added two
+  delay cells to the routed netlist only. The synthesis of the committed netlist now puts two `sg13g2_dlygate4sd3_1`
+  after the flip-flop that drives clock_enable, which gives 0.078 ns there (`make flow`), and the flow reports the
+  worse of the two netlists. The two cells add 28 nA to the power-down current at fast_hot (1.6968 uA before, 1.7246 uA
+  after, `powerdown` bench).
+- **OpenROAD crashed when it cleared the routed design.** `ord::clear` before reading the committed netlist stopped
+  OpenROAD, so the committed netlist is timed in a second OpenROAD session of its own (`flow/committed.tcl`).
+- **The flow's final netlist has no fill cells.** `6_final.v` leaves out the fill cells that the layout holds, so the
+  flow script writes the routed netlist again with them (`dabif_logic_routed.v`) for the sequencer bench, which
+  simulates them with the kit's own Verilog models.
+- **The reset test could not see a counter without reset.** It counted unknown outputs only just after reset, where a
+  counter whose outputs are masked by the reset of the registers after it still reads known. It now counts again after
+  en and bias_ready rise and 16 edges of both clocks, where such a counter gives 2 unknown outputs (integrator_reset
+  and valid).
+- **`make burst` no longer matched the loop deck.** Its edits of the input sources and of the linearize line were
+  written for a loop deck whose input had a fixed `vdd/8` amplitude and no states in its `linearize` line, so the
+  bench would have stopped on its first edit since the level parameter was added. The edits now match the current
+  deck, and the burst bench, its post-processing, the loop's post-processing and the agreement bench read the clock,
+  tone and record start from `benches/loop.sp` and the stability limit from the limits. Only the deck that the bench
+  writes was checked here, and `make burst` was not run again.
