@@ -1,5 +1,6 @@
 * DABIF OTA loop gain, CMFB loop gain, loaded gain and current
 .include ../circuit/dabif_ota.sp
+.include ../circuit/dabif_bias.sp
 
 .param big_l=1e9 big_c=1
 
@@ -7,16 +8,20 @@
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vdd3 vdd3 0 {vdd}
-Vref vref 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
 Vhalf half 0 {vdd/2}
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 Rvcm half vcm 1k
 
-* bias currents from the bias block
-Ib1 vref ib1 10u
-Ib2 vref ib2 10u
-Ib3 vref ib3 10u
+* Bias currents from two bias blocks
+* The blocks sit on their own supply, so that idd_ua stays the OTA's current.
+* The second block's spare output is left open.
+xbias1 vdd_bias 0 en bias1 bias2 vcm_bias1 ready1 dabif_bias
+xbias2 vdd_bias 0 en bias3 spare vcm_bias2 ready2 dabif_bias
+Vib1 bias1 ib1 0
+Vib2 bias2 ib2 0
+Vib3 bias3 ib3 0
 
 * differential loop gain, loop opened at the inputs
 x1 vdd1 0 inp1 inn1 outp1 outn1 vcm ib1 en dabif_ota
@@ -54,7 +59,10 @@ C3n acn inn3 {big_c}
 echo "dabif_ota: operating point"
 op
 let idd_ua = -i(Vdd1)*1e6
-print idd_ua
+let ibias1_ua = i(Vib1)*1e6
+let ibias2_ua = i(Vib2)*1e6
+let ibias3_ua = i(Vib3)*1e6
+print idd_ua ibias1_ua ibias2_ua ibias3_ua
 
 echo "dabif_ota: loop gains"
 ac dec 40 10 10g
