@@ -46,7 +46,7 @@ xdut vdd 0 clk en inp inn trim0 trim1 trim2 trim3 bit valid dabif_modulator
 cbit bit 0 10f
 cvalid valid 0 10f
 
-.save v(vdd) v(en) v(valid) v(xdut.ready) v(xdut.int_rst) v(xdut.x1p) v(xdut.x1n)
+.save v(vdd) v(clk) v(en) v(valid) v(xdut.ready) v(xdut.int_rst) v(xdut.x1p) v(xdut.x1n)
 + @n.xdut.xbias.xo1.nsg13_lv_pmos[ids]
 .tran 1n {ramp_case+52*period} 0 20n
 .control
@@ -89,6 +89,20 @@ let valid_a_at = valid_a_at + (valid_a_at gt off_a)
 let valid_after_us = (valid_a_at - en_a) * 1e6
 let valid_before_us = (valid_b_at - en_b) * 1e6
 print valid_after_us valid_before_us
+
+* Time the clock to data valid on the edge that raises it, at full supply
+* In co-simulation the flip-flop has no delay of its own, and the 1 ns default
+* delays of the input bridge and of d_cosim stand in for it.
+let launch_a = -1
+let launch_b = -1
+let search_a = valid_a_at - $&period
+let search_b = valid_b_at - $&period
+meas tran launch_a when v(clk)=$&half rise=1 td=$&search_a
+meas tran launch_b when v(clk)=$&half rise=1 td=$&search_b
+let valid_clock_after_ns = (valid_a_at - launch_a) * 1e9
+let valid_clock_before_ns = (valid_b_at - launch_b) * 1e9
+let valid_clock_ns = 0.5 * (valid_clock_after_ns + valid_clock_before_ns) + 0.5 * abs(valid_clock_after_ns - valid_clock_before_ns)
+print valid_clock_after_ns valid_clock_before_ns valid_clock_ns
 
 * Take the latest of the three
 let valid_phases_us = 0.5 * (valid_after_us + valid_before_us) + 0.5 * abs(valid_after_us - valid_before_us)
