@@ -113,8 +113,10 @@ swings of 0.44 V or less and tones within 0.45 dB of the input.
 | Coefficient match residual | | 5.45e-3 | | `make coefficients` |
 
 Every analog block is simulated as kit transistors. In the loop and wake-up benches the wake-up sequencer and trim
-decoder run as their synthesized gate netlist in Icarus, through ngspice's d_cosim. The power and power-down benches
-simulate the same gate netlist as kit transistors, so their currents include the logic.
+decoder run as their synthesized gate netlist in Icarus, through ngspice's d_cosim, and every output of the logic
+reaches its load through a kit inverter (sg13g2_inv_1) rather than an ideal bridge. The power and power-down benches
+simulate the same gate netlist as kit transistors, so their currents include the logic. The `ota` bench feeds its
+OTAs from two bias blocks, so the OTA rows follow the bias current over the corners.
 
 The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's
 SNDR row is judged on the real-number model (`model/dabif_model.sv`), whose block parameters the `model` bench
