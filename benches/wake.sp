@@ -91,8 +91,9 @@ let valid_before_us = (valid_b_at - en_b) * 1e6
 print valid_after_us valid_before_us
 
 * Time the clock to data valid on the edge that raises it, at full supply
-* In co-simulation the flip-flop has no delay of its own, and the 1 ns default
-* delays of the input bridge and of d_cosim stand in for it.
+* In co-simulation the gate netlist's flip-flop has no delay of its own (the
+* kit's specify blocks are stripped), so the figure is that of the input
+* bridge, d_cosim and the kit buffer that drives valid, measured pin to pin.
 let launch_a = -1
 let launch_b = -1
 let search_a = valid_a_at - $&period
