@@ -331,6 +331,23 @@ a 93-cycle tt loop and profiled a 73-cycle loop deck.
      - Moderate
      - The bar is 270 kOhm, and the solve at the measured 38.3 ns gives c0 = 0.588, c1 = 0.477 and c2 = -0.673.
      - ``make coefficients`` (residual 5.45e-3) and the ``summer`` bench.
+   * - DR33
+     - In the loop and wake benches the co-simulation's output bridges drove int_rst and therm0 to therm14 straight
+       into the capacitor banks' switches, ideal drivers into an analog block.
+     - Serious
+     - Each output bridge of ``circuit/dabif_logic_cosim.sp`` drives only the input of a kit buffer
+       (``sg13g2_buf_1``) on the logic's supply, and the buffer drives the analog load, as the gate netlist's own
+       output stage would. The wake bench also prints the clock to output of valid through that buffer.
+     - The loop and wake rows at every corner, which simulate the buffers.
+   * - DR34
+     - The OTA rows were measured with an ideal 10 uA bias, while the bias block gives 7.18 uA at slow_cold and
+       13.74 uA at fast_hot.
+     - Moderate
+     - The ``ota`` bench feeds its three OTAs from two bias blocks on their own supply, so the OTA's current stays
+       apart, and prints the three bias currents.
+     - Rows ``ota_ugf``, ``ota_pm`` and ``ota_cmfb_pm`` at every corner (``signoff sim`` runs here: 91.2 MHz and
+       70.6 degrees at slow_cold with 7.18 uA, 139.8 MHz, 64.2 degrees and 82.6 degrees at fast_hot with
+       13.74 uA).
    * - DR35
      - The reset test counted unknown outputs only just after reset, and still printed 0 with the counter's reset
        removed.

@@ -266,3 +266,16 @@ tree now.
   deck, and the burst bench, its post-processing, the loop's post-processing and the agreement bench read the clock,
   tone and record start from `benches/loop.sp` and the stability limit from the limits. Only the deck that the bench
   writes was checked here, and `make burst` was not run again.
+- **Ideal bridges drove the capacitor banks.** The co-simulation's output bridges drove int_rst and the thermometer
+  lines straight into the banks' switches, so no kit cell stood between the logic and an analog block. Each bridge
+  now drives only the input of an `sg13g2_buf_1`, which drives the load. The loop figures at tt did not move beyond
+  the third digit (6.06 mV, 0.353 V, 0.241 V, tone 0.30 dB against 0.26 dB), and a tt loop run took 385.5 s of CPU
+  against 327.0 s without the buffers (`signoff sim` of both trees under `/usr/bin/time` on this machine,
+  2026-12-21).
+- **slow_cold now stops twice before it runs through.** With the buffers, the slow_cold loop stopped on trapezoidal
+  integration with "timestep too small" (timestep 2.5e-20, cause unrecorded) at 15.5625 us, on a rising clock edge,
+  and its repeat on gear stopped at 0.732 us in the bias start-up; the third run, gear with vntol at 10 uV, ran
+  through with 5.28 mV, 0.330 V, 0.240 V and a tone 0.36 dB from the input (`signoff sim` here, 734 s of CPU for the
+  three). Before the buffers the trapezoidal run stopped at 0.720 us and gear ran through. The bench prints each stop.
+  Its cause was not traced further than the time: the later stop falls on a rising clock edge, where the
+  co-simulation switches its outputs, and ngspice names no node.
