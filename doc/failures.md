@@ -279,3 +279,8 @@ tree now.
   three). Before the buffers the trapezoidal run stopped at 0.720 us and gear ran through. The bench prints each stop.
   Its cause was not traced further than the time: the later stop falls on a rising clock edge, where the
   co-simulation switches its outputs, and ngspice names no node.
+- **The results table's test case was never committed.** `.gitignore` ignores every `spec/` folder, the run folders
+  that `signoff sim` leaves, so the sign-off tables of the test case's report folder stayed out of git. The tests
+  passed in the working tree where the files had been written and failed in the first `.ci/run` of this round on a
+  clean clone of 151c877, after 2 minutes. The case's `spec/table.md` and `spec/values.csv` were written again from
+  the tests' expected figures and the report's format, and `.gitignore` now lets that folder in.
