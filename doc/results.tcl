@@ -108,13 +108,48 @@ proc source_of {row netlist} {
         model     { return model }
         agreement { return "model and extracted" }
         sequencer { return "logic in Icarus" }
-        flow      { return "routed logic" }
+        flow {
+            if {[dict get $row figure] eq "flow.route_violations"} {
+                return "routed logic"
+            }
+            return "routed and committed logic"
+        }
     }
     switch -- $netlist {
         layout    { return extracted }
         schematic { return schematic }
     }
     stop "no source is known for the netlist '$netlist' of [dict get $row name]"
+}
+
+# Say where a figure of a bench without corners fell.
+# The flow prints the worst setup and hold paths of the worse netlist, which
+# stand in for the corner; the logic bench runs in Icarus, which has none.
+proc place_of {row folder where} {
+    set bench [lindex [split [dict get $row figure] .] 0]
+    set figure [lindex [split [dict get $row figure] .] 1]
+    switch -- $bench {
+        sequencer { return "Icarus, no corner" }
+        flow {
+            if {$figure eq "route_violations"} {
+                return "routed layout"
+            }
+            set kinds {setup_slack_ns setup hold_slack_ns hold}
+            if {![dict exists $kinds $figure]} {
+                stop "no path is known for the flow figure $figure"
+            }
+            set logs [glob -nocomplain -directory [file join $folder spec flow] */command.log]
+            if {[llength $logs] != 1} {
+                stop "$folder/spec/flow has [llength $logs] command logs, not one"
+            }
+            set pattern "^flow: worst [dict get $kinds $figure] path in the (.+)$"
+            if {![regexp -line $pattern [slurp [lindex $logs 0]] -> path]} {
+                stop "[lindex $logs 0] names no worst [dict get $kinds $figure] path"
+            }
+            return $path
+        }
+    }
+    return $where
 }
 
 # Date the run by its report and the tree by its commit
@@ -128,7 +163,9 @@ set lines [list \
     "" \
     "Written by doc/results.tcl from the reports of \`signoff run\`, do not edit. Each row gives the worst figure" \
     "that the sign-off found over the corners and mismatch samples that the row is judged at, and where it fell." \
-    "A stretch row is printed and gates nothing. A pending row is listed with its reason in \`signoff/pending\`."]
+    "A stretch row is printed and gates nothing. A pending row is listed with its reason in \`signoff/pending\`." \
+    "A source reads schematic when the sign-off judged the row on a netlist in which at least one block is not" \
+    "extracted from a layout. The sign-off's notes name those blocks."]
 
 foreach config $configs {
     set name [file rootname [file tail $config]]
@@ -193,10 +230,15 @@ foreach config $configs {
             set sources [lsort -unique [lmap netlist [dict get $netlists $row_name] {source_of $row $netlist}]]
         }
         set source [join $sources " and "]
-        set values [expr {[dict exists $each $row_name] ? [join [dict get $each $row_name] ", "] : ""}]
-        if {[dict exists $row stretch] && [dict get $row stretch]} {
+        set values [expr {[dict exists $each $row_name] ? [dict get $each $row_name] : {}}]
+        if {[lindex [split [dict get $row figure] .] 0] in {sequencer flow}} {
+            set values [lmap value $values {lindex $value 1}]
+        }
+        set values [join $values ", "]
+        if {[dict exists $row stretch] && [dict get $row stretch] && [string first stretch $state] < 0} {
             append state ", stretch"
         }
+        set where [place_of $row $folder $where]
         set figure [expr {[string is double -strict $worst] ? "$worst$unit" : $worst}]
         set about [string trimright [lindex [split [string map {". " \x01} $about] \x01] 0] .]
         lappend lines "| $about (`$row_name`) | [limit_text $row $unit] | $figure | $where | $source | $state | $values |"

@@ -67,12 +67,12 @@ test both-bounds {a row with both bounds states both, from the project's own con
 
 test row-order {rows follow the limits and then the project's own rows} -body {
     set text [tabulate]
-    lmap name {gain sndr leak swing} {string first "(`$name`)" $text}
-} -match regexp -result {^\d+ \d+ \d+ \d+$}
+    lmap name {gain sndr leak swing hold} {string first "(`$name`)" $text}
+} -match regexp -result {^\d+ \d+ \d+ \d+ \d+$}
 
 test row-order-rising {each row stands after the one before it} -body {
     set text [tabulate]
-    set places [lmap name {gain sndr leak swing} {string first "(`$name`)" $text}]
+    set places [lmap name {gain sndr leak swing hold} {string first "(`$name`)" $text}]
     expr {[lsort -integer $places] eq $places}
 } -result 1
 
@@ -85,7 +85,20 @@ test swapped-corners {a worst at another corner is read from the table, not reco
     lrange [row [tabulate {rewrite {spec table.md} {"| 40.8 | dB | slow_cold |" "| 41.9 | dB | tt |"}}] gain] 2 3
 } -result {{41.9 dB} tt}
 
+test flow-path {a flow row names its worst path instead of a corner} -body {
+    lrange [row [tabulate] hold] 1 end
+} -result {{0 ns or more} {0.078 ns} {committed netlist at the fast corner, from _59_/Q to clock_enable (output)} {routed and committed logic} met 0.078}
+
+test stretch-once {a status that names the stretch already is not marked twice} -body {
+    lindex [row [tabulate {rewrite {spec table.md} {"| 1.7 | 1.7 | met |" "| 1.7 | 1.7 | met (stretch) |"}}] leak] 5
+} -result {met (stretch)}
+
 # Missing or garbled input
+test missing-path {a flow log that names no worst path fails} -body {
+    tabulate {rewrite {spec flow tt command.log} {"worst hold path" "hold path"}}
+} -returnCodes error -match glob -result {*names no worst hold path*}
+
+
 test missing-report {a missing report fails} -body {
     tabulate {apply {folder {file delete [file join $folder report.json]}}}
 } -returnCodes error -match glob -result {*report.json is missing*}

@@ -7,3 +7,10 @@ min = 0.1
 max = 0.5
 unit = "V"
 about = "Integrator swing"
+
+[[spec]]
+name = "hold"
+figure = "flow.hold_slack_ns"
+min = 0
+unit = "ns"
+about = "Worst hold slack"
