@@ -316,9 +316,11 @@ a 93-cycle tt loop and profiled a 73-cycle loop deck.
        ``clk_buf``, which clocks both the synchronizer and the gate. ``flow/flow.tcl`` also times the committed
        netlist with the same constraints, corners and derate, prints the start and end of each worst path, and
        reports the worse of the two netlists. The ``sequencer`` bench also runs its testbench on the routed netlist.
-     - Rows ``flow_setup`` and ``flow_hold`` (the worse of the routed and committed netlists, 0.078 ns hold on the
-       committed netlist at the fast corner in ``make flow`` here) and ``logic_bench`` (RTL, gate and routed
-       netlists).
+     - Rows ``flow_setup`` and ``flow_hold``, the worse of the routed and committed netlists, which
+       ``doc/results.md`` gives with their paths (in ``make flow`` here, 0.078 ns hold on the committed netlist at
+       the fast corner from ``_59_/Q`` to the clock_enable port, and 9.378 ns setup on the committed netlist at the
+       slow corner from bias_ready to ``_59_/RESET_B`` under its 10 ns limit), and ``logic_bench`` (RTL, gate and
+       routed netlists).
    * - DR31
      - A loop run costs about 1,140 Newton iterations a period, and its retry fell back to reltol 1e-3.
      - Serious

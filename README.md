@@ -48,94 +48,71 @@ across the two summer nodes.
 
 The OTA core and the capacitor bank are drawn. Every bench of `signoff/dabif.toml` simulates the drawn OTA through
 its extraction with parallel fingers merged and couplings under 0.1 fF moved to ground, and the drawn bank through
-Magic's extraction, while the other blocks are schematics with estimated wire loads. The figures below come from the
-sign-off run of `.ci/run` on a clean clone of commit 89f200c (2026-12-21), whose circuits, benches and model are those
-of this tree, and equal the `signoff sim` runs of single benches made while it was built. The bench is named in the
-last column. Worst values are over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and
-fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
+Magic's extraction, while the other blocks are schematics with estimated wire loads. The corners are tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 
-| Row | Limit | Figure | Where | Source and run |
-|---|---|---|---|---|
-| OTA unity-gain frequency, 2 pF | 40 MHz or more | 109.9 MHz | tt | extracted, `ota` in `signoff/dabif_core.toml` |
-| OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
-| CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` in `signoff/dabif_core.toml` |
-| Notch, trim searched at 27 C and held | 3% or less | 1.28% (code 14) | fast_hot | extracted, `notch` |
-| Same, 8 mismatch samples at tt | 3% or less | 0.66% | tt | extracted, `notch` |
-| Active power at 1.2 V | 1.2 mW or less | 0.661 mW | tt | extracted, `power` |
-| Power-down current (stretch) | 2 uA or less | 1.70 uA | fast_hot | extracted, `powerdown` |
-| CMFB phase margin inside the loaded resonator (project row) | 45 degrees or more | 85.3 degrees | fast_hot | extracted, `cmfb_loaded` |
-| Summer node time constant (project row) | 30.4 ns to 45.6 ns | 32.8 ns to 44.2 ns | fast_hot, slow_cold | schematic, `summer` |
-| Enable to data valid, worst of the supply ramp with en high and two phases of en | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
-| Bias error when valid rises, same three cases | 2% or less | 1.26% (supply ramp) | fast_hot | extracted, `wake` |
-| Loop, virtual-ground error | 50 mV or less | 6.06 mV | tt | extracted, `loop` |
-| Loop, integrator peak swings | 0.5 V or less | 0.354 V and 0.257 V | tt, fast_hot | extracted, `loop` |
-| Loop, tone against the input | within 1 dB | 0.447 dB | fast_hot | extracted, `loop` |
-| Loop tone, 8 mismatch samples at tt | within 1 dB | 0.550 dB (sample 4) | tt | extracted, `loop` |
-| Bias settled at start-up | 2% or less | under 1e-7 % | every corner | extracted, `startup` |
-| Worst setup slack of the routed logic, 5% derate | 0 ns or more | 9.432 ns | slow Liberty | routed, `flow` |
-| Worst hold slack of the routed logic, 5% derate | 0 ns or more | 0.116 ns | fast Liberty | routed, `flow` |
-| Detailed-route violations | none | 0 | | routed, `flow` |
-| Peak in-band SNDR over 100 kHz | 42 dB or more | 43.67 dB | slow_cold | model, `model` |
-| Same with the notch half a trim step off (project row) | 42 dB or more | 41.74 dB, open | fast_hot | model, `model`, `signoff/pending` |
-| SNDR loss with the excess delay 10% off (stretch) | 3 dB or less | 1.37 dB | fast_hot | model, `model` |
-| Cycles at the integrator limit, excess delay 10% off (stretch) | none | 0 | every corner | model, `model` |
-| First-integrator peak swing, model against transistors | within 10% | 5.24% | tt | model and extracted, `agreement` |
-| Replayed decisions that differ where the summer exceeds 5 mV (project row) | 22 edges or fewer | 11 of 232 | tt | model and extracted, `agreement` |
-| Logic testbench failures, RTL and gate netlist | none | 0 | | Icarus, `sequencer` |
-| Logic outputs unknown after reset | none | 0 | | Icarus, `sequencer` |
+Every figure that a sign-off row judges is in [`doc/results.md`](doc/results.md). `doc/results.tcl` writes it from the
+reports that `signoff run` leaves for both configurations, and the file names the commit and date of its run. For each
+row it gives the limit, the worst figure, the corner or mismatch sample where it fell, each corner's value, and
+whether the figure comes from the model, the schematic, the extracted layout, the logic in Icarus or the routed and
+committed logic. A figure of `signoff/dabif.toml` reads schematic because some of its blocks are, although its benches
+simulate the OTA core and the bank, where they hold them, through their extraction. `make test` writes the same table
+to `build/results.md` and prints it after the sign-off, and `make results` refreshes `doc/results.md` from the reports
+in `build/signoff`. Rows that are not met stand in `signoff/pending`.
 
-The loop runs on trapezoidal integration at reltol 1e-4. At tt it gave 6.06 mV, 0.354 V and 0.236 V, and 0.26 dB, at
-slow_cold 5.21 mV, 0.299 V and 0.228 V, and 0.32 dB, and at fast_hot 5.86 mV, 0.300 V and 0.257 V, and 0.45 dB. Its
-eight tt mismatch samples gave tone errors of 0.00 dB to 0.55 dB and virtual-ground errors of 5.8 mV to 6.8 mV, and
-every run of that sign-off ran through on trapezoidal integration. A run
-that ngspice stops with "timestep too small" is repeated on gear at the same reltol, then also with vntol at 10 uV, and
-the bench prints each stop (`doc/failures.md`). Before the supply detector was added, slow_cold stopped this way in
-the bias start-up and ran through on gear. A tt loop run takes 658 s of CPU with its trim search (1417 s on gear
-before this round), and `make test` took 2588 s on 8 cores in that CI run. The wake rows take
-the worst of three cases: a 10 us supply ramp with en tied high, counted from the supply reaching 95% (0.31 us, 0.82 us
-and 0.06 us at tt, slow_cold and fast_hot), and en rising just after and just before a clock edge at full supply.
-
-The model's peak falls at 0 dBFS at every corner. `make levels` ran the transistor loop there and at -2 dBFS at each
-corner on 2026-12-21, outside CI. Every run stayed stable, with virtual-ground errors of 6.6 mV to 7.7 mV, integrator
-swings of 0.44 V or less and tones within 0.45 dB of the input.
+The figures below are those that no row makes, each with the run that made it. "The CI run" is the run of `.ci/run`
+on a clean clone whose commit and date `doc/results.md` names.
 
 | Block figure | Budget | Figure | Corner | Source and run |
 |---|---|---|---|---|
 | OTA phase margin with 30 fF on each fold node | 62 degrees or more | 62.9 degrees | fast_hot | schematic, a bench with those loads |
-| OTA supply current, loaded DC gain | 250 uA, 40 dB | 246.5 uA, 40.8 dB | tt | extracted, `ota` |
-| Comparator decision at 1 mV | 10 ns or less | 7.24 ns | slow_cold | schematic, `make blocks` |
-| Comparator offset, 3 sigma of 8 samples | 5 mV or less | 4.0 mV | tt | schematic, `make blocks` |
-| Capacitor-bank branch time constant | under 1 ns | 0.79 ns | slow_cold | extracted, `capbank` |
-| Reset switch time constant, full bank | under 100 ns | 8.0 ns | slow_cold | extracted, `capbank` |
-| Notch trim code at 27 C | not at either end | 1, 7, 14 | slow_cold, tt, fast_hot | extracted, `notch` |
-| Notch held at the crossed corners | 3% | 2.18% | ss, -40 C, 1.32 V | schematic, `doc/crossed_corners.md` |
+| OTA supply current, loaded DC gain | 250 uA, 40 dB | 248.1 uA, 40.86 dB | tt | extracted, `ota` in the CI run |
+| Bias current into each OTA | 10 uA | 10.08 uA, 7.18 uA, 13.74 uA | tt, slow_cold, fast_hot | schematic, `ota` in the CI run |
+| Comparator decision at 1 mV | 10 ns or less | 7.24 ns | slow_cold | schematic, `comparator` in `make blocks` of the CI run |
+| Comparator offset, 3 sigma of 8 samples | 5 mV or less | 4.0 mV | tt | schematic, `comparator_offset` in `make blocks` of the CI run |
+| Clock to output of bit, 10 fF load | | 0.934 ns at most, 0.416 ns at least | slow_cold (rising), fast_hot (falling) | schematic, `clocking` in `make blocks` of the CI run |
+| Clock to output of valid in co-simulation, 10 fF load | | 2.41 ns, 2.61 ns, 2.32 ns | tt, slow_cold, fast_hot | extracted, `wake` in the CI run |
+| Capacitor-bank branch time constant | under 1 ns | 0.78 ns | slow_cold | extracted, `capbank` in `make blocks` of the CI run |
+| Reset switch time constant, full bank | under 100 ns | 8.0 ns | slow_cold | extracted, `capbank` in `make blocks` of the CI run |
+| Notch trim code at 27 C | not at either end | 7, 1, 14 | tt, slow_cold, fast_hot | extracted, `notch` in the CI run |
+| Notch held at the crossed corners | 3% | 2.18% | ss, -40 C, 1.32 V | schematic, `make crossed` (`doc/crossed_corners.md`) |
 | Worst held notch for any process between the corners | 3% | 2.91% by analysis | ff, 85 C, 1.08 V | `signoff/pending` |
 | Coefficient match residual | | 5.45e-3 | | `make coefficients` |
 
 Every analog block is simulated as kit transistors. In the loop and wake-up benches the wake-up sequencer and trim
 decoder run as their synthesized gate netlist in Icarus, through ngspice's d_cosim, and every output of the logic
-reaches its load through a kit inverter (sg13g2_inv_1) rather than an ideal bridge. The power and power-down benches
-simulate the same gate netlist as kit transistors, so their currents include the logic. The `ota` bench feeds its
-OTAs from two bias blocks, so the OTA rows follow the bias current over the corners.
+reaches its load through a kit buffer (`sg13g2_buf_1`) on the logic's supply, so that no ideal bridge drives an
+analog block. The power and power-down benches simulate the same gate netlist as kit transistors, so their currents
+include the logic. The `ota` bench feeds its OTAs from two bias blocks, so the OTA rows follow the bias current over
+the corners.
+
+The loop runs on trapezoidal integration at reltol 1e-4. A run that ngspice stops with "timestep too small" is
+repeated on gear at the same reltol, then also with vntol at 10 uV, and the bench prints each stop
+(`doc/failures.md`). In the CI run every loop run went through on trapezoidal integration but slow_cold's, which
+stopped at 15.56 us on a rising clock edge, then on gear at 0.73 us in the bias start-up, and ran through on gear with
+vntol at 10 uV. A tt loop run took 385.5 s of CPU with its trim search in a `signoff sim` run here (327.0 s before the
+kit buffers, 2026-12-21), and `make test` took 134.3 CPU minutes (24.5 wall minutes) on 8 cores in the CI run of
+commit 938ff6c, whose circuits and benches are those of this tree.
 
 The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's
 SNDR row is judged on the real-number model (`model/dabif_model.sv`), whose block parameters the `model` bench
 simulates at each corner with the extracted OTA, and `doc/datasheet.md` gives its parameters, the comparison with the
-three-pole target and the overload behaviour.
+three-pole target, the level of the peak on the transistors and the overload behaviour.
 
 ![Drawn OTA core (left) and capacitor bank (right)](doc/layout_core.png)
 
 ## Use
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Verilator, Yosys with `read_slang`, Magic,
-Netgen, KLayout, OpenROAD-flow-scripts, Tcl 8.6 with tcllib, gnuplot for `make plots`, and the sign-off command `signoff`, which this project uses but
-does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is listed in `signoff/pending`.
+Netgen, KLayout, OpenROAD-flow-scripts, Tcl 8.6 with tcllib, gnuplot for `make plots`, and the sign-off command
+`signoff`, which this project uses but does not contain. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the modulator once at the typical corner and prints its trim code, the loop figures, the bitstream's tone (`tone_dbfs`, `tone_error_db`) and in-band SNDR (`sndr_db`) |
-| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, compiles the model, routes the logic, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, and prints `signoff/pending` |
+| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, compiles the model, routes the logic, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, prints `signoff/pending`, and writes and prints the results table `build/results.md` |
+| `make results` | Writes `doc/results.md` from the sign-off reports in `build/signoff` of the last `make test` |
 | `make layout` | Draws the OTA core and the capacitor bank into `build/layout/*.gds` and fails on any Magic DRC error |
 | `make extracted` | Extracts the drawn OTA, merges its parallel fingers and moves its couplings under 0.1 fF to ground, for the netlist that the benches simulate |
 | `make plot` | Writes `doc/layout_core.png` from the drawn cells |
@@ -196,11 +173,11 @@ before the sign-off. Without the routed netlist the bench fails.
 |---|---|
 | `circuit/` | One block a file: leaf blocks (`dabif_ota_core`, `dabif_capbank`, `dabif_summer`, `dabif_comparator`, `dabif_dac`, `dabif_bias`) and their parents (`dabif_ota`, `dabif_integrator`, `dabif_resonator`, `dabif_clocking`, `dabif_modulator`), and the generated gate netlist |
 | `layout/` | Magic script of the drawn core, the finger merge and wiring reduction for its extraction, and the layout plot |
-| `benches/` | ngspice decks, the notch rig and search, the command benches of the loop, model, agreement, sequencer and flow, and the crossed-corner runner |
+| `benches/` | ngspice decks, the notch rig and search, the command benches of the loop, model, agreement, sequencer and flow, the comparator's post script, the writer of the configurations for the runs outside CI (`config.tcl`), and the crossed-corner runner |
 | `rtl/` | Wake-up sequencer and trim decoder in SystemVerilog, the synthesis script and the gate-netlist writer |
 | `flow/` | Configuration, constraints and run script of the logic's place and route, and the timing of the routed and committed netlists |
 | `model/` | Real-number loop model and its runner in SystemVerilog, the Tcl procedures that run it, and the coefficient solve |
 | `tools/` | Bitstream spectrum measurement, the trim search and the Liberty hold reader (Tcl) |
 | `tests/` | Tests of the Tcl procedures, the model, the finger merge and the wiring reduction, the sequencer's testbench and reset test, their inputs in `tests/cases/`, and planted faults in `tests/faults/`. `tests/corner_parameters.tcl` writes `tests/cases/model_corners.txt` from the model bench's runs at the three corners |
 | `signoff/` | Sign-off configurations, the copies of the locked limits, and the list of open items |
-| `doc/` | Datasheet with its curves and their scripts, the model's long records, design-review table, failure notes and crossed-corner figures |
+| `doc/` | Results table (`results.md`) and its generator (`results.tcl`), datasheet with its curves and their scripts, the model's long records, design-review table, failure notes and crossed-corner figures |

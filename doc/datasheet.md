@@ -1,9 +1,9 @@
 # DABIF datasheet
 
-DABIF is a second-order continuous-time bandpass sigma-delta modulator macro for IHP SG13G2. It converts a
-differential low IF at 1 MHz into a one-bit stream at 8 MS/s, and is specified by its SNDR over the 100 kHz channel
-from 0.95 MHz to 1.05 MHz. It wakes from power-down in about 2 us and draws under 2 uA when it is off, so it suits a
-duty-cycled receiver that sleeps most of the time.
+DABIF is a second-order continuous-time bandpass sigma-delta modulator macro for IHP SG13G2. You feed it a
+differential low IF at 1 MHz and an 8 MHz clock, and it gives you a one-bit stream at 8 MS/s whose SNDR over the
+100 kHz channel from 0.95 MHz to 1.05 MHz is its main figure. It wakes from power-down in about 2 us and draws under
+2 uA when it is off, so it suits a duty-cycled receiver that sleeps most of the time.
 
 ## Block diagram
 
@@ -56,57 +56,183 @@ Gyroscopes", Procedia Chemistry 1 (2009), sections 2 and 3).
 | Input source | Each leg through about 1 kOhm. The input resistors are 314.5 kOhm to the virtual ground |
 | Output load | One gate input and some wire (10 fF was simulated) |
 
-## Results
+## Connecting the macro
 
-The figures come from three kinds of source, named in each row. *Extracted* means the drawn OTA and capacitor bank
-simulated through their extraction, with the other blocks as schematics with estimated wire loads. *Schematic* means
-all blocks as schematics. *Model* means the real-number loop model of `model/dabif_model.sv`, whose block parameters
-come from block simulations at the same corner (below). The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V,
--40 C, rppd and cap_cmim wcs) and fast_hot (ff, 1.32 V, 85 C, rppd and cap_cmim bcs). Each figure was printed by the
-sign-off run of `.ci/run` on a clean clone of commit 89f200c (2026-12-21), whose circuits, benches and model are those
-of this release, and the worst of the three corners is given.
+Drive clk with a CMOS clock at 8 MHz. The comparator decides on the rising edge, and bit changes one clock period
+after the decision it carries, shortly after the next rising edge. Sample bit on the falling edge of clk, or on a
+rising edge with a hold requirement under the shortest clock to output below. valid is launched from the same gated
+clock, so it changes after a rising edge too.
 
-| Figure | Limit | Value | Corner | Source and bench |
+| Output | Clock to output, rising clk at the pin to the output at mid-rail, 10 fF load | Source |
+|---|---|---|
+| bit | 0.416 ns (fast_hot, falling) to 0.934 ns (slow_cold, rising) | schematic, `clocking` bench in `make blocks` of the CI run that `doc/results.md` names |
+| valid | 2.32 ns (fast_hot), 2.41 ns (tt), 2.61 ns (slow_cold), rising | extracted, `wake` bench of the same run |
+
+The bit figure is the kit flip-flop and output stage as transistors. The valid figure comes from the co-simulation,
+in which the gate netlist's flip-flop has no delay of its own and the input bridge, d_cosim and the kit buffer that
+drives valid stand in for it, so it is no bound on the real delay. Treat valid as a slow status signal: sample it on
+the falling edge of clk, or through your own synchronizer.
+
+Drive inp and inn from a source of about 1 kOhm a leg, with the common mode at VDD/2. Full scale is VDD/2
+differential peak, because the DAC swings between the rails, so your input level in dBFS is counted against the
+supply of the part.
+
+Set trim[3:0] once after you have trimmed the part (below) and keep it static. Tie en high, or raise it once the
+supply is up. The macro holds valid low until its loop has settled, so you can gate your decimator with valid.
+
+## Power modes and wake-up
+
+| Mode | en | Supply current | Outputs |
+|---|---|---|---|
+| Active | high | 0.551 mA at tt (0.661 mW, `power` bench) | bit toggles, valid high after wake-up |
+| Power-down | low | under 2 uA at fast_hot with clk running (`powerdown` bench) | bit low, valid low, DAC drivers floating |
+
+Both currents are sign-off rows, and `doc/results.md` gives their figures for the run it names. The active current
+(0.5506 mA) is that of the same run, read from the `power` bench's log.
+
+When en rises, the bias starts and raises bias_ready once its start-up has let go and its supply detector has seen
+the supply above its threshold. The sequencer synchronizes en and bias_ready, holds both integrators in reset for
+seven clock cycles, releases them and raises valid six cycles later. It is reset asynchronously while en or
+bias_ready is low. When en falls, valid falls at once, the integrators return to reset, the clock gate stops every
+flip-flop but the enable synchronizer, the DAC drivers float and the bias is switched off. The wake-up time and the
+bias error at valid are sign-off rows (`wake_time`, `wake_bias`), each the worst of three cases: en rising just after
+and just before a clock edge at full supply, and a 10 us supply ramp with en tied high.
+
+You can tie en high and let the supply ramp. The supply detector keeps bias_ready low until the supply has passed 0.94
+V at tt (0.88 V at slow_cold, 1.01 V at fast_hot), a threshold that rises with temperature as the supply that the bias
+needs does. In the CI run that `doc/results.md` names, valid rose 0.31 us, 0.82 us and 0.06 us after a 10 us ramp had
+reached 95% of the supply at tt, slow_cold and fast_hot. Only this ramp speed has been run. At the crossing of slow
+transistors, -40 C and a 1.32 V supply the same ramp raised valid with the bias 4.52% low (a wake run with that
+corner, 2026-12-21), which is open in `signoff/pending`. Where your part can meet that crossing, or your supply ramps
+more slowly than 10 us, raise en after the supply is up. The detector draws nothing with en low.
+
+![Wake-up at tt](wake.png)
+
+## Trim
+
+The notch of the resonator is set by the 4-bit code on trim[3:0], which switches 15 thermometer units of constant
+ratio (3.14% steps) into both integration capacitors. Trim once at 27 C and hold the code:
+
+1. Apply a test tone or measure the noise spectrum of the bitstream, and find the code whose notch lies nearest
+   fs/8. The notch falls as the code rises, so a bisection over the 16 codes takes four steps.
+2. Store the code and apply it at every power-up. It needs no update with temperature or supply.
+
+After trim the notch is within 1.6% of fs/8 at 27 C. rppd's temperature coefficient then moves it by up to -1.35%
+at 85 C and +1.24% at -40 C (schematic runs at the crossed corners, `doc/crossed_corners.md`). The held notch at the
+locked corners is the sign-off row `notch`. A part that falls exactly between two codes can reach 2.91% at ff, 85 C
+and 1.08 V by analysis, which is open in `signoff/pending`.
+
+![Notch against the trim code at tt](notch_code.png)
+
+## Performance
+
+Every figure that a sign-off row judges is in `doc/results.md`, which `doc/results.tcl` writes from the reports of the
+sign-off run that it names. Each row there gives its limit, the worst figure, the corner or mismatch sample where it
+fell, the value at every corner, and whether it comes from the model, the schematic or the extracted layout. This
+section explains those figures and gives the ones that no row makes, each with the run that made it.
+
+### How the SNDR is judged
+
+The specification's SNDR is judged on the real-number loop model, `model/dabif_model.sv`, whose block parameters come
+from block simulations at the same corner (see "Model and its block parameters"). The peak is taken over input levels
+from -40 dBFS to 0 dBFS in 2 dB steps. Each level is the mean over twelve input phases, 30 degrees apart, of a
+16384-sample record with a Hann window, read at the input's own bin. A level counts as failed, and no level above it
+is taken, when an integrator reaches its output limit or runs away in any phase, or when the tone of any phase reads
+more than 1 dB from the input while the level's SNDR is 10 dB or more. In the CI run that `doc/results.md` names the
+peak fell at 0 dBFS at every corner.
+
+Read the SNDR figures with their spread. At the peak level, twelve sets of twelve noise seeds gave means with a
+standard deviation of 0.12 dB at tt, 0.20 dB at slow_cold and 0.21 dB at fast_hot, and single records from 42.0 dB to
+45.9 dB (`make records`, 2026-12-21, `doc/model_records.txt`). A block deck that changes only beyond the sixth digit
+moves a peak as much: two model runs at fast_hot whose printed parameters agreed to six digits gave 43.26 dB and
+43.83 dB.
+
+### A part between two trim codes
+
+The trim search lands each locked corner within 0.6% of a code at 27 C, but your part can sit anywhere between two
+codes, up to half a step (1.56%) off. The model bench therefore also moves the notch by half a step in the direction
+of its drift from 27 C (both directions at tt, which has no drift) by scaling every gain of both integrators, and the
+project's row `model_sndr_between_codes` holds that peak to 42 dB.
+
+| Corner | Drift from 27 C | Held notch of the shifted part |
+|---|---|---|
+| tt | 0 | +2.15% or -0.97% |
+| slow_cold | +1.21% | +2.77% |
+| fast_hot | -1.27% | -2.83% |
+
+(model bench, the CI run that `doc/results.md` names.) At fast_hot such a part misses 42 dB, and the row stands open in
+`signoff/pending`. Neither the comparator offset at its sampled 3 sigma, nor an infinite second-integrator Q, nor
+summer weights chosen for the shifted notch closed the gap in the model (`doc/failures.md`), because it comes from
+the 2.83% notch error itself. A smaller trim step is the remedy.
+
+### Level of the peak on the transistors
+
+The model's peak falls at 0 dBFS, beyond the -6 dBFS level of the loop rows, so `make levels` ran the transistor loop
+at 0 dBFS and -2 dBFS at each corner on 2026-12-21, outside CI.
+
+| Corner, level | Virtual-ground error | Integrator swings | Tone against the input |
+|---|---|---|---|
+| tt, 0 dBFS | 7.20 mV | 0.406 V, 0.395 V | +0.43 dB |
+| tt, -2 dBFS | 7.11 mV | 0.409 V, 0.357 V | +0.41 dB |
+| slow_cold, 0 dBFS | 6.74 mV | 0.354 V, 0.342 V | +0.40 dB |
+| slow_cold, -2 dBFS | 6.60 mV | 0.365 V, 0.317 V | +0.45 dB |
+| fast_hot, 0 dBFS | 7.19 mV | 0.432 V, 0.402 V | +0.38 dB |
+| fast_hot, -2 dBFS | 7.66 mV | 0.438 V, 0.377 V | +0.38 dB |
+
+Every run was stable, inside the 0.5 V swing of the loop rows and within 0.5 dB of its input.
+
+### Excess delay
+
+The excess loop delay is nominally one clock period plus the retiming flip-flop's clock to output. The stretch rows
+`model_eld_loss` and `model_eld_stable` sweep it to 0.9 and 1.1 times nominal and hold the SNDR loss and the cycles at
+an integrator's limit at -6 dBFS. The retiming flip-flop holds the decision only if the comparator's clock to output
+exceeds the flip-flop's hold, which the project's row `retime_margin` checks at fast_hot against the kit's Liberty.
+
+### Agreement with the transistors
+
+Two correct simulations of a one-bit loop diverge within about 60 cycles, so the model is not compared with the
+transistors in closed loop. The agreement bench (`agreement`) runs the transistor loop at tt for 256 measured cycles
+at -6 dBFS. It then starts the model from the transistors' integrator and summer states at the first measured clock
+edge and replays the transistor bitstream and IF input through the model's loop filter, with the direct path into the
+summer, using the tt parameters. Two rows compare them: the first integrator's peak swing (`model_agreement`), and the
+count of edges where the model's own decision differs from the transistor bit while the transistor summer exceeds
+5 mV (`agreement_decisions`). A removed direct path or a flipped x2 weight misses 81 or 133 of 226 such edges in the
+model's own tests (`tests/model.test`), so that row holds the count to 22. The replay also carries the comparator's
+kickback and the integrators' common-mode steps, which the model leaves out.
+
+### Long records
+
+`make records` runs what CI does not: the SNDR against level at every corner, shown below, the spread of the peak
+over noise seeds, and a 65536-sample record with a coherent tone at the peak level. It writes its figures to
+`doc/model_records.txt`, which lists a corner whose run failed with its error. The run of 2026-12-21 gave:
+
+| Corner | Peak SNDR, twelve phases | Mean and standard deviation over twelve seed sets | Single records | 65536 samples, one phase |
 |---|---|---|---|---|
-| Peak in-band SNDR over 100 kHz | 42 dB or more | 43.67 dB (43.83 dB, 44.17 dB) | slow_cold (fast_hot, tt) | model, `model` |
-| Same for a part between two trim codes | 42 dB or more | 41.74 dB (42.34 dB, 43.24 dB), not met | fast_hot (slow_cold, tt) | model, `model` |
-| SNDR loss with the excess delay 10% off (stretch) | 3 dB or less | 1.37 dB | fast_hot | model, `model` |
-| Cycles at the integrator limit at -6 dBFS, delay 10% off (stretch) | 0 | 0 | every corner | model, `model` |
-| First-integrator swing, model against transistors | within 10% | 5.24% | tt | model and extracted, `agreement` |
-| Replayed decisions unlike the transistors' where the summer exceeds 5 mV | 22 or fewer | 11 of 232 | tt | model and extracted, `agreement` |
-| Loop virtual-ground error at -6 dBFS | 50 mV or less | 6.06 mV | tt | extracted, `loop` |
-| Integrator peak swings at -6 dBFS | 0.5 V or less | 0.354 V and 0.257 V | tt, fast_hot | extracted, `loop` |
-| Tone in the bitstream against the -6 dBFS input | within 1 dB | 0.447 dB | fast_hot | extracted, `loop` |
-| Same, 8 mismatch samples at tt | within 1 dB | 0.550 dB | tt | extracted, `loop` |
-| Enable or supply to data valid | 3 us or less | 2.13 us | slow_cold | extracted, `wake` |
-| Bias error when valid rises | 2% or less | 1.26% | fast_hot | extracted, `wake` |
-| Notch, trim searched at 27 C and held | within 3% of fs/8 | 1.28% (code 14) | fast_hot | extracted, `notch` |
-| OTA unity-gain frequency, 2 pF | 40 MHz or more | 109.9 MHz | tt | extracted, `ota` |
-| OTA phase margin, 2 pF | 55 degrees or more | 64.9 degrees | fast_hot | extracted, `ota` |
-| CMFB phase margin, 2 pF | 50 degrees or more | 84.6 degrees | fast_hot | extracted, `ota` |
-| Active power | 1.2 mW or less | 0.661 mW | tt | extracted, `power` |
-| Power-down current (stretch) | 2 uA or less | 1.70 uA | fast_hot | extracted, `powerdown` |
-| Logic testbench failures | 0 | 0 | | RTL and gate netlist in Icarus, `sequencer` |
-| Logic outputs unknown after reset | 0 | 0 | | gate netlist in Icarus, `sequencer` |
-| Setup and hold slack of the routed logic, 5% derate | 0 ns or more | 9.432 ns and 0.116 ns | slow and fast Liberty | routed, `flow` |
-| Detailed-route violations | 0 | 0 | | routed, `flow` |
+| tt | 44.17 dB | 44.38 dB, 0.12 dB | 42.00 dB to 45.87 dB | 44.33 dB |
+| slow_cold | 43.67 dB | 43.96 dB, 0.20 dB | 42.49 dB to 45.48 dB | 43.55 dB |
+| fast_hot | 43.83 dB | 43.59 dB, 0.21 dB | 42.22 dB to 45.21 dB | 43.26 dB |
 
-The SNDR rows are the peak over input levels from -40 dBFS to 0 dBFS in 2 dB steps. Each level is the mean over
-twelve input phases, 30 degrees apart, of a 16384-sample record with a Hann window, read at the input's own bin. A
-level counts as failed, and no level above it is taken, when an integrator reaches its output limit or runs away in
-any phase, or when the tone of any phase reads more than 1 dB from the input while the level's SNDR is 10 dB or more.
-The peak falls at 0 dBFS at every corner. Read the SNDR figures with their spread: at the peak level, twelve sets of
-twelve noise seeds gave means with a standard deviation of 0.12 dB at tt, 0.20 dB at slow_cold and 0.21 dB at
-fast_hot, and single records from 42.0 dB to 45.9 dB (`make records`, 2026-12-21, `doc/model_records.txt`). A
-block deck that changes only beyond the sixth digit moves a peak as much: two runs at fast_hot whose printed
-parameters agreed to six digits gave 43.26 dB and 43.83 dB.
+### Overload
+
+Your receiver will meet inputs far above full scale. The model bench runs 4096 cycles at -6 dBFS, then 400 cycles at
++6 dBFS, then -6 dBFS again, with each integrator clipped at its measured output limit. In the CI run that
+`doc/results.md` names the integrators sat at their limit for 328 to 331 of the 400 cycles. Within 11 cycles after the
+burst (15 at fast_hot) both integrators were back within 0.5 V, and the tone of the next 1024 cycles read -6 dBFS
+within 1 dB. The clipping is what brings the loop back: with unbounded integrators the same burst leaves the model in
+a runaway at tt and slow_cold (not at fast_hot).
+
+The same burst was run once on the transistors at tt, outside CI (`make burst`, 2026-12-21): 256 cycles at -6 dBFS,
+400 at +6 dBFS and 400 at -6 dBFS, with the extracted OTA. During the burst the first integrator reached 1.11 V and
+the virtual-ground error 174 mV, so the OTAs left their linear range. One cycle after the burst the virtual-ground
+error was back under the 50 mV stability limit, and from 9 cycles after it the tone of a 256-cycle record read -6 dBFS
+within 1 dB.
 
 ## Model and its block parameters
 
 The model advances the integrators and the summer node by their exact linear update between the clock edge, the
 direct-path change and the DAC change of each period, and clips each integrator at its measured output limit. Its
 bench (`model`) first searches the trim code at 27 C, then simulates the blocks at the corner's temperature with that
-code held:
+code held. The values below were printed by the model bench in the CI run that `doc/results.md` names.
 
 | Parameter | How it is measured | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -148,7 +274,7 @@ more than 60 dB below full scale and hardly moves the SNDR, which the one-bit qu
 The four-pole target was chosen over the three-pole one that the first design was built to. The model bench compares
 them at every corner with the measured block parameters, the three-pole loop taking the summer weights of its own
 coefficient solve and a summer pole of 16.5 ns, scaled by this corner's measured weights and time constant. Both
-comparisons sweep -10 dBFS to 0 dBFS.
+comparisons sweep -10 dBFS to 0 dBFS. The figures are from the model bench in the CI run that `doc/results.md` names.
 
 | Peak SNDR | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -158,128 +284,6 @@ comparisons sweep -10 dBFS to 0 dBFS.
 
 The ideal loop reads 44.88 dB against the 44.8 dB of the loop equations in the design plan, over twelve input phases
 in both. The four-pole target gains 1.0 dB to 1.6 dB over the three-pole one with the real blocks.
-
-### A part between two trim codes
-
-The trim search lands each locked corner within 0.6% of a code at 27 C, but a part can sit anywhere between two codes,
-up to half a step (1.56%) off. The model bench therefore also moves the notch by half a step in the direction of its
-drift from 27 C (both directions at tt, which has no drift), by scaling every gain of both integrators, and prints
-that peak as `residual_peak_sndr_db`.
-
-| Corner | Drift from 27 C | Held notch of the shifted part | Peak SNDR |
-|---|---|---|---|
-| tt | 0 | +2.15% or -0.97% | 43.24 dB (high), 43.29 dB (low) |
-| slow_cold | +1.21% | +2.77% | 42.34 dB |
-| fast_hot | -1.27% | -2.83% | 41.74 dB, under the 42 dB row |
-
-At fast_hot such a part misses 42 dB by 0.26 dB to 0.49 dB in the runs made so far, and the row stands open in
-`signoff/pending`. Neither the comparator offset at its sampled 3 sigma, nor an infinite second-integrator Q, nor
-summer weights chosen for the shifted notch closed the gap in the model (`doc/failures.md`), because it comes from
-the 2.83% notch error itself. A smaller trim step is the remedy.
-
-### Level of the peak on the transistors
-
-The model's peak falls at 0 dBFS, beyond the -6 dBFS level of the loop rows, so `make levels` ran the transistor loop
-at 0 dBFS and -2 dBFS at each corner on 2026-12-21, outside CI.
-
-| Corner, level | Virtual-ground error | Integrator swings | Tone against the input |
-|---|---|---|---|
-| tt, 0 dBFS | 7.20 mV | 0.406 V, 0.395 V | +0.43 dB |
-| tt, -2 dBFS | 7.11 mV | 0.409 V, 0.357 V | +0.41 dB |
-| slow_cold, 0 dBFS | 6.74 mV | 0.354 V, 0.342 V | +0.40 dB |
-| slow_cold, -2 dBFS | 6.60 mV | 0.365 V, 0.317 V | +0.45 dB |
-| fast_hot, 0 dBFS | 7.19 mV | 0.432 V, 0.402 V | +0.38 dB |
-| fast_hot, -2 dBFS | 7.66 mV | 0.438 V, 0.377 V | +0.38 dB |
-
-Every run was stable, inside the 0.5 V swing of the loop rows and within 0.5 dB of its input.
-
-### Excess delay
-
-The excess loop delay is nominally one clock period plus the retiming flip-flop's clock to output. Swept to 0.9 and
-1.1 times nominal, the peak SNDR falls by 1.37 dB at most (fast_hot), and no integrator reaches its output limit at
--6 dBFS.
-
-### Agreement with the transistors
-
-Two correct simulations of a one-bit loop diverge within about 60 cycles, so the model is not compared with the
-transistors in closed loop. The agreement bench (`agreement`) runs the transistor loop at tt for 256 measured cycles
-at -6 dBFS. It then starts the model from the transistors' integrator and summer states at the first measured clock
-edge and replays the transistor bitstream and IF input through the model's loop filter, with the direct path into the
-summer, using the tt parameters. Over the same 256 cycles the first integrator peaks at 0.3721 V in the model against
-0.3536 V on the transistors (5.24%), and the second at 0.2466 V against 0.2360 V. At each clock edge the model also
-decides on its own summer node plus the 5 mV offset, and at 11 of the 232 edges where the transistor summer exceeds
-5 mV that decision differs from the transistor bit. A removed direct path or a flipped x2 weight misses 81 or 133 of
-226 such edges in the model's own tests, so the row holds the count to 22. The replay also carries the
-comparator's kickback and the integrators' common-mode steps, which the model leaves out.
-
-### Long records
-
-`make records` runs what CI does not: the SNDR against level at every corner, shown below, the spread of the peak
-over noise seeds, and a 65536-sample record with a coherent tone at the peak level. It writes its figures to
-`doc/model_records.txt`, which lists a corner whose run failed with its error. The run of 2026-12-21 gave:
-
-| Corner | Peak SNDR, twelve phases | Mean and standard deviation over twelve seed sets | Single records | 65536 samples, one phase |
-|---|---|---|---|---|
-| tt | 44.17 dB | 44.38 dB, 0.12 dB | 42.00 dB to 45.87 dB | 44.33 dB |
-| slow_cold | 43.67 dB | 43.96 dB, 0.20 dB | 42.49 dB to 45.48 dB | 43.55 dB |
-| fast_hot | 43.83 dB | 43.59 dB, 0.21 dB | 42.22 dB to 45.21 dB | 43.26 dB |
-
-## Overload
-
-A receiver will meet inputs far above full scale. The model bench runs 4096 cycles at -6 dBFS, then 400 cycles at
-+6 dBFS, then -6 dBFS again, with each integrator clipped at its measured output limit. During the burst the
-integrators sit at their limit for 324 to 335 of the 400 cycles. Within 11 cycles after the burst (13 at fast_hot)
-both integrators are back within 0.5 V, and the tone of the next 1024 cycles reads -6 dBFS within 1 dB. The clipping
-is what brings the loop back: with unbounded integrators the same burst leaves the model in a runaway at tt and
-slow_cold (not at fast_hot).
-
-The same burst was run once on the transistors at tt, outside CI (`make burst`, 2026-12-21): 256 cycles at -6 dBFS,
-400 at +6 dBFS and 400 at -6 dBFS, with the extracted OTA. During the burst the first integrator reached 1.11 V and
-the virtual-ground error 174 mV, so the OTAs left their linear range. One cycle after the burst the virtual-ground
-error was back under the 50 mV stability limit, and from 9 cycles after it the tone of a 256-cycle record read
--6 dBFS within 1 dB. The bench's first post-processing looked for 1024-cycle windows, which do not fit in the 400
-cycles after the burst, and printed no recovery (-1). The recovery above is from `benches/burst_post.tcl`, which
-replaced it, run on the same simulation's files.
-
-## Power modes and wake-up
-
-| Mode | en | Supply current | Outputs |
-|---|---|---|---|
-| Active | high | 0.551 mA at tt (0.661 mW) | bit toggles, valid high after wake-up |
-| Power-down | low | 1.70 uA at fast_hot with clk running | bit low, valid low, DAC drivers floating |
-
-When en rises, the bias starts and raises bias_ready once its start-up has let go and its supply detector has seen
-the supply above its threshold. The sequencer synchronizes en and bias_ready, holds both integrators in reset for
-seven clock cycles, releases them and raises valid six cycles later. It is reset asynchronously while en or
-bias_ready is low. When en falls, valid falls at once, the integrators return to reset, the clock gate stops every
-flip-flop but the enable synchronizer, the DAC drivers float and the bias is switched off. Valid follows en by 2.00 us
-at tt and 2.13 us at slow_cold, for the later of the two phases of en against clk.
-
-You can tie en high and let the supply ramp. The supply detector keeps bias_ready low until the supply has passed
-0.94 V at tt (0.88 V at slow_cold, 1.01 V at fast_hot), a threshold that rises with temperature as the supply that
-the bias needs does. Through a 10 us ramp from zero, valid then rises 0.31 us, 0.82 us and 0.06 us after the supply
-reaches 95% at tt, slow_cold and fast_hot, with the bias within 0.56%, 0.0003% and 1.26% of its final value. At the
-crossing of slow transistors, -40 C and a 1.32 V supply, valid rises with the bias 4.52% low, which is open in
-`signoff/pending`, so raise en after the supply is up where your part can meet that crossing. The detector draws
-nothing with en low.
-
-![Wake-up at tt](wake.png)
-
-## Trim
-
-The notch of the resonator is set by the 4-bit code on trim[3:0], which switches 15 thermometer units of constant
-ratio (3.14% steps) into both integration capacitors. Trim once at 27 C and hold the code:
-
-1. Apply a test tone or measure the noise spectrum of the bitstream, and find the code whose notch lies nearest
-   fs/8. The notch falls as the code rises, so a bisection over the 16 codes takes four steps.
-2. Store the code and apply it at every power-up. It needs no update with temperature or supply.
-
-After trim the notch is within 1.6% of fs/8 at 27 C. rppd's temperature coefficient then moves it by up to -1.35%
-at 85 C and +1.24% at -40 C, so it stays within 3% over temperature at the locked corners (1.28% at fast_hot).
-A part that falls exactly between two codes can reach 2.91% at ff, 85 C and 1.08 V, by analysis, and 2.83% at
-fast_hot, where its model SNDR is 41.74 dB (see "A part between two trim codes").
-
-![Notch against the trim code at tt](notch_code.png)
 
 ## Curves
 
