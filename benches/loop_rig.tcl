@@ -6,9 +6,12 @@ source [file join [file dirname [info script]] notch_rig.tcl]
 # the deck's figures. Each pair of edits is a line pattern of the deck and
 # its replacement.
 proc notch_rig::loop {bench code cycles {edits {}}} {
-    # Write the loop deck with that code
+    # Write the loop deck with that code, stopping one clock after the record
+    set timing [loop_timing]
+    set fs [dict get $timing fs]
+    set stop [expr {round([dict get $timing start] * $fs) + $cycles + 1}]
     set edits [concat [list {^\.param code=\d+$} ".param code=$code" \
-        { stop=\{289/fs\}$} " stop={[expr {$cycles + 33}]/fs}"] $edits]
+        " stop=\\{[expr {round([dict get $timing stop] * $fs)}]/fs\\}\$" " stop={$stop/fs}"] $edits]
     set deck [write_deck loop.sp loop.sp $edits "DABIF loop, trim code $code"]
 
     # Run the transient at the corner's temperature.
@@ -67,8 +70,7 @@ proc notch_rig::loop_timing {} {
     set known [dict create]
     foreach {-> assignments} [regexp -all -inline -line {^\.param\s+(.*)$} $text] {
         foreach {-> name value} [regexp -all -inline {(\w+)=(\{[^\}]*\}|\S+)} $assignments] {
-            set formula [regsub -all {\m([a-z_]\w*)\M(?!\()} [string trim $value "{}"] {[dict get $known \1]}]
-            if {![catch {expr [subst -nobackslashes $formula]} number]} {
+            if {![catch {evaluate $value $known} number]} {
                 dict set known $name $number
             }
         }
@@ -76,14 +78,18 @@ proc notch_rig::loop_timing {} {
     if {![regexp -line {^vclk \S+ 0 pulse\(\S+ \S+ \{([^\}]*)\}} $text -> delay]} {
         error "benches/loop.sp has no clock source to time"
     }
-    dict set known first_edge [expr [subst -nobackslashes \
-        [regsub -all {\m([a-z_]\w*)\M(?!\()} $delay {[dict get $known \1]}]]]
+    dict set known first_edge [evaluate $delay $known]
     foreach name {fs period tone start stop first_edge} {
         if {![dict exists $known $name]} {
             error "benches/loop.sp gives no value for $name"
         }
     }
     return $known
+}
+
+# Evaluate a deck's parameter formula with the values known so far
+proc notch_rig::evaluate {formula known} {
+    expr [subst -nobackslashes [regsub -all {\m([a-z_]\w*)\M(?!\()} [string trim $formula "{}"] {[dict get $known \1]}]]
 }
 
 # Read one bound of a row of the specification's limits
