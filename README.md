@@ -91,8 +91,8 @@ repeated on gear at the same reltol, then also with vntol at 10 uV, and the benc
 (`doc/failures.md`). In the CI run every loop run went through on trapezoidal integration but slow_cold's, which
 stopped at 15.56 us on a rising clock edge, then on gear at 0.73 us in the bias start-up, and ran through on gear with
 vntol at 10 uV. A tt loop run took 385.5 s of CPU with its trim search in a `signoff sim` run here (327.0 s before the
-kit buffers, 2026-12-21), and `make test` took 129.9 CPU minutes (23.6 wall minutes) on 8 cores in the CI run (134.3
-and 24.5 in the run of commit 938ff6c before it).
+kit buffers, 2026-12-21), and `make test` took 117.9 CPU minutes (21.6 wall minutes) on 8 cores in the CI run (129.9
+and 23.6 for commit f01f961, 134.3 and 24.5 for commit 938ff6c, on the same circuits and benches).
 
 The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's
 SNDR row is judged on the real-number model (`model/dabif_model.sv`), whose block parameters the `model` bench

@@ -8,7 +8,7 @@ extracted from a layout. The sign-off's notes name those blocks.
 
 ## dabif_core
 
-Run of commit f01f961, report of 2026-12-21 18:25 UTC, verdict PASS.
+Run of commit 8ac10f2, report of 2026-12-21 18:56 UTC, verdict PASS.
 
 | Row | Limit | Figure | Where | Source | Status | Each corner or sample |
 |---|---|---|---|---|---|---|
@@ -22,7 +22,7 @@ Run of commit f01f961, report of 2026-12-21 18:25 UTC, verdict PASS.
 
 ## dabif
 
-Run of commit f01f961, report of 2026-12-21 18:45 UTC, verdict OPEN.
+Run of commit 8ac10f2, report of 2026-12-21 19:15 UTC, verdict OPEN.
 
 | Row | Limit | Figure | Where | Source | Status | Each corner or sample |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Run of commit f01f961, report of 2026-12-21 18:45 UTC, verdict OPEN.
 
 | Planted fault | Status | Result |
 |---|---|---|
-| sequencer_valid_count | pass | caught by spec:logic_bench: 62 failures (at most 0) at tt |
 | sequencer_count_reset | pass | caught by spec:logic_reset: 2 outputs (at most 0) at tt |
+| sequencer_valid_count | pass | caught by spec:logic_bench: 62 failures (at most 0) at tt |
 | startup_kick_gate | pass | caught by spec:bias_startup: 99.9991 % (at most 2) at slow_cold |
 | summer_x2_uncrossed | pass | caught by spec:model_sndr: -122.69 dB (at least 42) at fast_hot |
