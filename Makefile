@@ -2,6 +2,7 @@
 
 SIGNOFF_CONFIG := signoff/dabif.toml
 CORE_CONFIG    := signoff/dabif_core.toml
+SUPPLY_CONFIG  := signoff/dabif_supply.toml
 MAGIC_RC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE     ?= python3
 
@@ -176,13 +177,14 @@ burst: logic extracted
 # The sequencer bench simulates the routed netlist from build/flow.
 signoff: logic extracted model $(ROUTED_NETLIST)
 	status=0; signoff run $(CORE_CONFIG) || status=$$?; \
+	  signoff run -j $(SIGNOFF_JOBS) $(SUPPLY_CONFIG) || status=$$?; \
 	  signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_CONFIG) || status=$$?; \
-	  tclsh doc/results.tcl build/results.md $(CORE_CONFIG) $(SIGNOFF_CONFIG) && cat build/results.md || status=1; \
+	  tclsh doc/results.tcl build/results.md $(CORE_CONFIG) $(SUPPLY_CONFIG) $(SIGNOFF_CONFIG) && cat build/results.md || status=1; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Write the results table from the reports of the last sign-off run
 results:
-	tclsh doc/results.tcl doc/results.md $(CORE_CONFIG) $(SIGNOFF_CONFIG)
+	tclsh doc/results.tcl doc/results.md $(CORE_CONFIG) $(SUPPLY_CONFIG) $(SIGNOFF_CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -2,16 +2,20 @@
 .include ../circuit/dabif_logic_cosim.sp
 .include ../circuit/dabif_modulator.sp
 
+* benches/wake.tcl runs this deck with a 1 us ramp and no phases of en, and
+* with a 10 us ramp and both phases
 .param fs=8e6 period={1/fs}
 .param ramp=10u ramp_case={100*period}
+.param phases=1
 .csparam half={vdd/2}
 .csparam supply_95={0.95*vdd}
 .csparam period={period}
 .csparam ramp_case={ramp_case}
+.csparam phases={phases}
 
-* Ramp the supply from zero over 10 us
+* Ramp the supply from zero
 * The ramp case runs first, from the unpowered state, and the two phases of en
-* follow at full supply from ramp_case on.
+* follow at full supply from ramp_case on, when the deck runs them.
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * Clock through 100 Ohm with 100 ps edges, rising at 62.5 ns + n * 125 ns
@@ -48,7 +52,7 @@ cvalid valid 0 10f
 
 .save v(vdd) v(clk) v(en) v(valid) v(xdut.ready) v(xdut.int_rst) v(xdut.x1p) v(xdut.x1n)
 + @n.xdut.xbias.xo1.nsg13_lv_pmos[ids]
-.tran 1n {ramp_case+52*period} 0 20n
+.tran 1n {ramp_case+52*period*phases} 0 20n
 .control
 run
 
@@ -74,7 +78,23 @@ let ready_ramp_vdd = 0
 let valid_ramp_vdd = 0
 meas tran ready_ramp_vdd find v(vdd) at=ready_ramp_at
 meas tran valid_ramp_vdd find v(vdd) at=valid_ramp_at
-print valid_ramp_us ready_ramp_vdd valid_ramp_vdd
+
+* The logic's delay from bias_ready to data valid, in clock periods
+let ramp_delay_periods = (valid_ramp_at - ready_ramp_at) / $&period
+print valid_ramp_us ready_ramp_vdd valid_ramp_vdd ramp_delay_periods
+
+* Bias error when data valid rises, against the current settled before the
+* power-down that ends the case
+let settled_ramp = off_ramp - 0.3u
+let bias_ramp_final = 1e-30
+let bias_ramp_valid = 0
+meas tran bias_ramp_final avg bias_current from=$&settled_ramp to=$&off_ramp
+meas tran bias_ramp_valid find bias_current at=$&valid_ramp_at
+let bias_ramp_error_pct = abs(bias_ramp_valid - bias_ramp_final) / (abs(bias_ramp_final) + 1e-30) * 100
+print bias_ramp_error_pct
+
+let phases_run = $&phases
+if phases_run > 0
 
 * Time each enable at full supply to its data valid
 let en_a = -1
@@ -105,33 +125,21 @@ let valid_clock_before_ns = (valid_b_at - launch_b) * 1e9
 let valid_clock_ns = 0.5 * (valid_clock_after_ns + valid_clock_before_ns) + 0.5 * abs(valid_clock_after_ns - valid_clock_before_ns)
 print valid_clock_after_ns valid_clock_before_ns valid_clock_ns
 
-* Take the latest of the three
-let valid_phases_us = 0.5 * (valid_after_us + valid_before_us) + 0.5 * abs(valid_after_us - valid_before_us)
-let valid_us = 0.5 * (valid_phases_us + valid_ramp_us) + 0.5 * abs(valid_phases_us - valid_ramp_us)
-print valid_us
-
-* Bias error when data valid rises, against the current settled before each power-down or the end
-let settled_ramp = off_ramp - 0.3u
+* Bias error when data valid rises, against the current settled before each
+* power-down or the end
 let settled_a = off_a - 0.3u
 let settled_b = end_at - 0.3u
-let bias_ramp_final = 1e-30
 let bias_a_final = 1e-30
 let bias_b_final = 1e-30
-let bias_ramp_valid = 0
 let bias_a_valid = 0
 let bias_b_valid = 0
-meas tran bias_ramp_final avg bias_current from=$&settled_ramp to=$&off_ramp
 meas tran bias_a_final avg bias_current from=$&settled_a to=$&off_a
 meas tran bias_b_final avg bias_current from=$&settled_b to=$&end_at
-meas tran bias_ramp_valid find bias_current at=$&valid_ramp_at
 meas tran bias_a_valid find bias_current at=$&valid_a_at
 meas tran bias_b_valid find bias_current at=$&valid_b_at
-let bias_ramp_error_pct = abs(bias_ramp_valid - bias_ramp_final) / (abs(bias_ramp_final) + 1e-30) * 100
 let bias_after_error_pct = abs(bias_a_valid - bias_a_final) / (abs(bias_a_final) + 1e-30) * 100
 let bias_before_error_pct = abs(bias_b_valid - bias_b_final) / (abs(bias_b_final) + 1e-30) * 100
-let error_phases = 0.5 * (bias_after_error_pct + bias_before_error_pct) + 0.5 * abs(bias_after_error_pct - bias_before_error_pct)
-let bias_error_pct = 0.5 * (error_phases + bias_ramp_error_pct) + 0.5 * abs(error_phases - bias_ramp_error_pct)
-print bias_ramp_error_pct bias_after_error_pct bias_before_error_pct bias_error_pct
+print bias_after_error_pct bias_before_error_pct
 
 * First integrator held at zero during the first reset at full supply
 let release = 1
@@ -155,5 +163,6 @@ let reset_wave = v(xdut.int_rst)[first,last]
 let bias_ua = bias_current[first,last] * 1e6
 setscale phase_time
 wrdata wake_waves.txt en_wave valid_wave reset_wave bias_ua
+end
 .endc
 .end

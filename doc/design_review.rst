@@ -381,3 +381,36 @@ a 93-cycle tt loop and profiled a 73-cycle loop deck.
      - Moderate
      - The model takes twelve input phases a level, and the spread over twelve seed sets is measured.
      - ``make records`` (``doc/model_records.txt``) and the datasheet.
+   * - DR43
+     - With en tied high, a supply ramp slower than about 12 us raised valid with the bias 5% to 9% low, because the
+       bias current moved 25% to 34% per volt of supply and the detector let go near 0.9 V.
+     - Serious
+     - ``dabif_bias`` is rebuilt as a cascoded beta multiplier: PMOS cascodes on M3, M4 and the outputs, biased one
+       Vsg and about 0.15 V below the supply, and an NMOS cascode on M2 whose gate is driven by a one-transistor
+       amplifier that holds M2's drain. Every ratio is built from equal 4 um fingers. On the bias block the output
+       stays within 0.3% from 0.85 V to 1.32 V at every locked corner (scratch sweeps of 0 V to 1.32 V, 2026-12-21).
+       The wake bench runs ramps of 1 us and 10 us on the macro and of 100 us and 1 ms on the bias block with the
+       sequencer's shortest delay after bias_ready (15 periods, checked on the macro's own ramps).
+     - Rows ``wake_time`` and ``wake_bias`` (the worst of the four ramps and both phases of en) and
+       ``supply_bias_flat`` (the output's largest departure from its value at the corner's supply, from the detector's
+       release up to 1.32 V) at every corner. ``make crossed`` runs them at six crossings
+       (``doc/crossed_corners.md``).
+   * - DR44
+     - The detector's threshold sat at 1.029 V with a sigma of 22.7 mV at ss, 85 C, 1.08 V, so about 1% of parts never
+       raised ready, and it had no hysteresis.
+     - Serious
+     - The detector is a PMOS diode and an NMOS diode in series, both long and of low density, whose current is
+       mirrored against a copy of the bias: it trips at one Vsg plus one Vgs, the supply that the bias's own
+       critical branch needs, so it follows the bias over process and temperature. A quarter more reference current
+       while the supply is low gives 28 mV to 45 mV of hysteresis. The detector and the timer hang from a second
+       mirror, so their edges stay off the core, and the detector reads a low supply while the kick is active.
+     - ``signoff/dabif_supply.toml``: rows ``supply_threshold_mean`` (1020 mV or less) and
+       ``supply_threshold_sigma`` (15 mV or less), which together hold the mean plus 4 sigma under 1080 mV, and
+       ``supply_bias_flat_sampled``, each over 30 mismatch samples at ss and at ff, 85 C, 1.08 V with rppd and
+       cap_cmim at bcs. Row ``supply_hysteresis`` (20 mV or more) at every locked corner.
+   * - DR45
+     - DABIF4's two new bias legs take the bias from 36.6 uA to about 51 uA, over the 40 uA of the blocks table.
+     - Moderate
+     - DABIF4's bias budget is 55 uA, inside its 1.2 mW. The rebuilt DABIF bias draws 36.3 uA at tt with its two
+       legs (``bias`` bench, ``signoff sim`` here, 2026-12-21).
+     - DABIF4's power row, once DABIF4 is built (*pending*: ``dabif4`` in ``signoff/pending``).

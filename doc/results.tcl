@@ -2,6 +2,7 @@
 # DABIF results table
 
 package require json
+package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set reports [file join $root build signoff]
@@ -204,8 +205,8 @@ foreach config $configs {
         stop "$folder/spec/values.csv has the header '[lindex $csv 0]'"
     }
     foreach line [lrange $csv 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
+        # A sampled row's place is quoted, as in "ss_hot_low, mean of 30 samples"
+        if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
             stop "$folder/spec/values.csv has the line '$line'"
         }
         dict lappend netlists [lindex $fields 0] [lindex $fields 4]
@@ -248,8 +249,16 @@ foreach config $configs {
     if {![dict exists $report checks faults items]} {
         stop "$report_path has no faults check"
     }
-    lappend lines "" "| Planted fault | Status | Result |" "|---|---|---|"
-    foreach item [dict get $report checks faults items] {
+    set faults [dict get $report checks faults items]
+    if {![llength $faults]} {
+        if {![dict exists $report checks faults status] || [dict get $report checks faults status] ne "n/a"} {
+            stop "$report_path lists no planted fault, but its faults check is not N/A"
+        }
+        lappend lines "" "No planted fault is listed in this configuration."
+    } else {
+        lappend lines "" "| Planted fault | Status | Result |" "|---|---|---|"
+    }
+    foreach item $faults {
         set text [lindex [split [dict get $item text] \;] 0]
         if {[string length $text] > 160} {
             set text "[string range $text 0 156]..."

@@ -131,6 +131,22 @@ test no-faults {a report without its faults check fails} -body {
     tabulate [list rewrite report.json [list {"faults":} {"planted":}]]
 } -returnCodes error -match glob -result {*has no faults check*}
 
+test sampled-place {a sampled row's quoted place with a comma is read as one field} -body {
+    lindex [row [tabulate {rewrite {spec values.csv} {"gain,tt,41.9,dB,layout" "gain,\"tt, mean of 2 samples\",41.9,dB,layout"}}] gain] end
+} -result {tt, mean of 2 samples 41.9, slow_cold 40.8}
+
+# The case's faults check, and the same check with nothing planted
+set faults_case {"faults": {"status": "pass", "items": [{"name": "amp_swap", "status": "pass", "text": "caught by spec:gain at 12.5 dB; 3 values"}]}}
+
+test no-planted-fault {a configuration with no planted fault says so} -body {
+    set text [tabulate [list rewrite report.json [list $faults_case {"faults": {"status": "n/a", "items": []}}]]]
+    list [regexp -line {^No planted fault is listed in this configuration\.$} $text] [regexp {amp_swap} $text]
+} -result {1 0}
+
+test empty-faults-not-na {an empty faults check that is not N/A fails} -body {
+    tabulate [list rewrite report.json [list $faults_case {"faults": {"status": "fail", "items": []}}]]
+} -returnCodes error -match glob -result {*lists no planted fault*}
+
 # Report the tally in the plain form
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

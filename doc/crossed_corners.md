@@ -15,9 +15,10 @@ a time. The locked corners are not changed by it.
 | ff_wcs_cold | ff | 1.08 V | -40 C | wcs |
 | ff_wcs_hot | ff | 1.08 V | 85 C | wcs |
 
-All figures below are on the schematic. They come from two runs of `tclsh benches/crossed.tcl` (the script behind
-`make crossed`) on this tree on 2026-12-20, one with the notch bench alone and one with the other benches. Every
-locked row that these benches print was met at every crossing (48 row checks), and none of the blocks stopped working.
+All figures below are on the schematic. They come from one run of `tclsh benches/crossed.tcl ota cmfb_loaded capbank
+summer comparator notch bias startup detector wake` (the script behind `make crossed`, with the detector bench added)
+on the tree of the rebuilt bias on 2026-12-21, before its commit. Every locked row and every row of the project's own
+that these benches print was met at every crossing (72 row checks), and none of the blocks stopped working.
 
 ## Resonator notch
 
@@ -26,39 +27,62 @@ on the schematic the search lands a little high.
 
 | Crossing | Code | Error at 27 C | Held error |
 |---|---|---|---|
-| ss_cold_high | 1 | +0.94% | +2.18% |
-| ff_hot_low | 14 | +0.49% | -0.86% |
-| ss_bcs_cold | 14 | +0.32% | +1.54% |
-| ss_bcs_hot | 14 | +0.32% | -1.01% |
-| ff_wcs_cold | 1 | +0.79% | +1.99% |
-| ff_wcs_hot | 1 | +0.79% | -0.53% |
+| ss_cold_high | 1 | +0.27% | +1.41% |
+| ff_hot_low | 14 | +0.25% | -1.62% |
+| ss_bcs_cold | 14 | +0.37% | +0.71% |
+| ss_bcs_hot | 14 | +0.37% | -1.64% |
+| ff_wcs_cold | 1 | +0.20% | +1.29% |
+| ff_wcs_hot | 1 | +0.20% | -1.10% |
 
-No crossing picks code 0 or 15. The drift from 27 C lies between -1.35% (ff_hot_low) and +1.24% (ss_cold_high), so a
-process that falls half a step (1.56%) from a code can be held 2.91% off at ff_hot_low. That bound is under the 3%
-limit but has little margin, and it stays open as `notch_trim_range` in signoff/pending.
+No crossing picks code 0 or 15. The drift from 27 C lies between -2.01% (ss_bcs_hot) and +1.13% (ss_cold_high), so a
+process that falls half a step (1.56%) from a code can be held 3.57% off at ss_bcs_hot, over the 3% limit. Before
+the bias was rebuilt the drift spanned -1.35% to +1.24% and the bound was 2.91%. A bias whose current rises less with
+temperature did not narrow it (`doc/failures.md`), and the cause was not traced further. This stays open as
+`notch_trim_range` in signoff/pending.
 
 ## Blocks
 
-| Crossing | OTA UGF, PM, CMFB PM (2 pF) | OTA gain into 75 kOhm | CMFB PM in resonator | Summer tau | Comparator decision at 1 mV | Branch and reset tau | Wake-up, bias error at valid |
-|---|---|---|---|---|---|---|---|
-| ss_cold_high | 116.5 MHz, 68.7, 79.5 deg | 42.7 dB | 81.2 deg | 43.5 ns | 2.96 ns | 0.41 ns, 4.2 ns | 2.13 us, 0.0007% |
-| ff_hot_low | 98.2 MHz, 65.6, 78.4 deg | 39.4 dB | 83.2 deg | 32.4 ns | 3.04 ns | 0.49 ns, 5.3 ns | 2.00 us, 0.0006% |
-| ss_bcs_cold | 127.8 MHz, 65.8, 80.6 deg | 41.7 dB | 90.4 deg | 31.7 ns | 7.24 ns | 0.64 ns, 6.5 ns | 2.13 us, 0.0004% |
-| ss_bcs_hot | 89.5 MHz, 67.0, 80.6 deg | 38.6 dB | 90.7 deg | 32.4 ns | 5.04 ns | 0.72 ns, 8.1 ns | 2.00 us, 0.0004% |
-| ff_wcs_cold | 114.7 MHz, 68.0, 78.8 deg | 42.5 dB | 80.9 deg | 43.8 ns | 3.12 ns | 0.42 ns, 4.3 ns | 2.13 us, 0.0008% |
-| ff_wcs_hot | 82.9 MHz, 69.4, 79.4 deg | 39.5 dB | 81.0 deg | 44.7 ns | 3.04 ns | 0.57 ns, 6.5 ns | 2.13 us, 0.0009% |
+| Crossing | OTA UGF, PM, CMFB PM (2 pF), bias current | OTA gain into 75 kOhm | CMFB PM in resonator | Summer tau | Comparator decision at 1 mV | Branch and reset tau |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 98.7 MHz, 69.5, 86.2 deg, 6.90 uA | 40.9 dB | 84.6 deg | 44.1 ns | 2.96 ns | 0.42 ns, 4.2 ns |
+| ff_hot_low | 130.3 MHz, 65.1, 84.4 deg, 13.99 uA | 40.7 dB | 87.5 deg | 32.9 ns | 3.04 ns | 0.51 ns, 5.4 ns |
+| ss_bcs_cold | 127.8 MHz, 66.2, 88.6 deg, 8.95 uA | 41.2 dB | 93.9 deg | 32.2 ns | 7.24 ns | 0.67 ns, 6.6 ns |
+| ss_bcs_hot | 121.6 MHz, 66.4, 87.5 deg, 14.45 uA | 40.3 dB | 93.7 deg | 32.9 ns | 5.04 ns | 0.76 ns, 8.2 ns |
+| ff_wcs_cold | 94.9 MHz, 69.0, 85.6 deg, 6.80 uA | 40.6 dB | 84.3 deg | 44.3 ns | 3.12 ns | 0.43 ns, 4.4 ns |
+| ff_wcs_hot | 91.5 MHz, 69.6, 85.3 deg, 10.65 uA | 39.7 dB | 84.9 deg | 45.2 ns | 3.04 ns | 0.59 ns, 6.5 ns |
 
-The start-up bench (supply ramp with en high) settles to within 1e-7 % at every crossing. The OTA's gain into its
-load falls under its 40 dB budget (set at tt, where it is 40.8 dB) at the three crossings that are hot with a 1.08 V
-supply, down to 38.6 dB at ss_bcs_hot. At the locked fast_hot corner it is 40.2 dB. The bias bench's current at the moment ready rises is up to 2.38% from its final value (ss_bcs_hot),
-but it settles well before data-valid, where the wake-up bench reads 0.0009% at worst.
+The OTA's gain into its load stays at its 40 dB budget (set at tt) or within 0.3 dB under it at ff_wcs_hot (39.7 dB).
+The old bias gave as little as 38.6 dB at ss_bcs_hot, where it lost current with the 1.08 V supply.
 
-The wake-up figures in the table are for the two phases of en at full supply, from the bench as it stood on
-2026-12-20. Since the supply detector was added, the wake bench also powers up with en tied high through a 10 us
-supply ramp. Run on 2026-12-21 at two crossings through a copy of the configuration with those corners added, that
-case gave 2.07 us with the bias 2% or less off at ss_bcs_hot, but raised valid with the bias 4.52% low at
-ss_cold_high, against the row's 2%. That case is open in `signoff/pending` (`wake_ramp_crossing`), and the other
-crossings were not run with it.
+## Bias, supply detector and wake-up
+
+| Crossing | bias_ready after en, bias off its final value then | Bias supply current | Detector threshold, release | Bias departure from the release to 1.32 V | Ramp start-up, bias error 2 us after a 10 us ramp |
+|---|---|---|---|---|---|
+| ss_cold_high | 0.25 us, 11.7% | 27.2 uA | 860.6 mV, 832.7 mV | 0.23% | 1e-7 % |
+| ff_hot_low | 0.33 us, 3.9% | 47.8 uA | 806.9 mV, 763.4 mV | 0.25% | 2e-8 % |
+| ss_bcs_cold | 0.38 us, 1.9% | 32.2 uA | 898.5 mV, 870.3 mV | 0.18% | 2e-7 % |
+| ss_bcs_hot | 0.51 us, 0.32% | 48.5 uA | 956.6 mV, 914.5 mV | 0.11% | 2e-6 % |
+| ff_wcs_cold | 0.27 us, 11.7% | 25.6 uA | 725.2 mV, 693.4 mV | 0.22% | 2e-7 % |
+| ff_wcs_hot | 0.33 us, 5.7% | 37.0 uA | 740.4 mV, 699.1 mV | 0.32% | 4e-7 % |
+
+bias_ready marks the end of the start-up, not a settled bias: the bias is within 2% of its final value 0.3 us to
+0.45 us after en, well before data-valid. bias_ready comes 0.51 us after en at ss_bcs_hot, just over the 0.5 us that
+the architecture's blocks table budgets for it, while valid stays within the sequencer's 2.6 us there (below).
+
+The wake bench powers the macro up with en tied high through 1 us and 10 us supply ramps and runs both phases of en at
+full supply, and runs the bias block with the sequencer's shortest delay through 100 us and 1 ms ramps. The table
+gives each ramp's bias error when data-valid rises, and the worst enable-to-valid time of the phases.
+
+| Crossing | 1 us | 10 us | 100 us | 1 ms | Enable to valid |
+|---|---|---|---|---|---|
+| ss_cold_high | 0.0004% | 0.43% | 0.13% | 0.23% | 2.13 us |
+| ff_hot_low | 0.0003% | 0.19% | 0.13% | 0.18% | 2.25 us |
+| ss_bcs_cold | 0.0003% | 0.0003% | 0.08% | 0.15% | 2.25 us |
+| ss_bcs_hot | 0.0002% | 0.0002% | 0.03% | 0.07% | 2.38 us |
+| ff_wcs_cold | 0.0004% | 0.37% | 0.11% | 0.18% | 2.13 us |
+| ff_wcs_hot | 0.0004% | 0.22% | 0.18% | 0.24% | 2.25 us |
+
+The crossing that the old bias left open with en tied high, ss_cold_high (4.52% on a 10 us ramp), now gives 0.43%.
 
 ## Not run at the crossings
 

@@ -284,3 +284,67 @@ tree now.
   passed in the working tree where the files had been written and failed in the first `.ci/run` of this round on a
   clean clone of 151c877, after 2 minutes. The case's `spec/table.md` and `spec/values.csv` were written again from
   the tests' expected figures and the report's format, and `.gitignore` now lets that folder in.
+
+## Fifth round: a bias flat with supply and a supply detector with margin
+
+All attempts below ran on the bias block with OTA diode loads (`benches/bias.sp`, `benches/startup.sp` and scratch
+supply sweeps of the same circuit, 0 V to 1.32 V over 200 us), at tt, slow_cold, fast_hot and ss, 85 C with rppd at
+bcs, on 2026-12-21.
+
+- **Longer devices alone were not tried again.** The fourth review had found 24% per volt with four times the width
+  and length. Ideal cascode gates showed where the supply moved the current: an ideal cascode on M2 alone cut the move
+  from 0.9 V to 1.2 V at tt from 11.4% to 2.9%, ideal cascodes on M3, M4 and the outputs alone to 9.2%, and both to
+  0.65%, so both sides got cascodes.
+- **A cascode gate biased from a copy of M1 left the core stuck.** With the PMOS cascode gate's sink taken from ngate,
+  the core settled with M4 on, its cascode off and ngate at 0.23 V, and the output gave 0.15 uA. The sink now mirrors a
+  copy of M4, which is strong exactly when the cascodes are off.
+- **PMOS wider than about 16 um in one finger lost current in the kit's model.** A 48 um finger carried 0.84 uA where a
+  24 um one carried 4.5 uA at the same bias, and two 24 um instances 9.1 uA. The NMOS current per micron also rose
+  from 1.08 uA at 2 um to 2.56 uA at 48 um. Every ratio in the core and the outputs is now built from equal 4 um
+  fingers.
+- **An NMOS cascode on M2 still let its drain move 15 mV.** With a fixed cascode gate, the drain of M2 rose 15 mV from
+  0.95 V to 1.32 V and the current 0.85%, and a 2 um or 4 um long cascode gave 13 mV and 11 mV. A one-transistor
+  amplifier (xma) now drives the cascode gate and holds that drain to 0.7 mV, and the current to 0.07%.
+- **xma at twelve times M1's density starved M2 at ff, 85 C.** It held the drain of M2 at 0.12 V, 43 mV above its
+  source, and the output fell to 10.6 uA with a slope of 0.7% over 0.85 V to 1.32 V. At three times M1's density the
+  drain sits about 0.1 V above the source there.
+- **A PMOS on a divider tap spread 0.2 V over process.** With the degeneration resistor removed and the gate at 0.48
+  of the supply, the threshold went from 0.96 V at ff to 1.21 V at ss, 85 C, because the divider multiplies the PMOS's
+  Vsg by two. The old detector's process spread had cancelled by chance in its 0.5 um loads, and its degeneration
+  made both its temperature slope and its mismatch (sigma 27 mV at ss, 85 C, 1.08 V in 24 scratch samples, 22.7 mV in
+  the review's 200).
+- **A PMOS gated from the NMOS cascode gate overshot at the cold end.** It tracked the bias's own lowest supply but
+  fell with temperature: 1.21 V at slow_cold against 0.82 V at fast_hot.
+- **A resistor in the diode stack, or a weaker trip ratio, brought back the temperature slope.** The stack of a PMOS
+  and an NMOS diode tracks the bias over process and temperature. 600 kOhm in the stack raised the threshold only
+  50 mV with a new slope, and a trip at half the stack's current instead of a quarter raised it 0.3 V and 0.23 V
+  between ss cold and ss hot. Lower density (longer diodes) placed it instead.
+- **The solver lost the detector's snap in one mismatch sample of thirty.** With `signoff run` of
+  `signoff/dabif_supply.toml`, one ss, 85 C sample stopped with "timestep too small" at the release on the falling
+  supply, where the hysteresis loop snaps. A 54 fF capacitor on the detector's node runs it through. Later one ff,
+  85 C sample stopped at the same event, where the timer and ready also snap within 30 ns at 0.75 V, and the detector
+  bench now runs at reltol 1e-5, which gave the same threshold within 0.01 mV as a run with 20 fF on en.
+- **bias_ready took 0.68 us at tt and 1.03 us at slow_cold.** The new timer's copy of the bias was a quarter of the
+  old, and the detector's long diodes take 0.15 us to 0.3 us to read the supply at enable. The timer now charges
+  0.1 pF from a 4 um finger, and the detector's diodes are 1.4 um by 17 um. bias_ready rises 0.18 us to 0.41 us after
+  en at the locked corners and 0.51 us at ss, 85 C with rppd at bcs.
+- **The bias overshot ten times and settled in 0.6 us.** The kick pulls pgate to a quarter of the supply, the pcas sink
+  follows and pulls the PMOS cascode gate to ground, and pcas then recovered through 180 kOhm into 0.9 pF. Cascodes of
+  0.5 um length halve that load, and the kick no longer pulls pcas itself. The bias is within 2% 0.3 us to 0.45 us
+  after en.
+- **The detector's and the timer's edges moved the bias 1.4%.** pgate and pcas move the outputs about 2% per
+  millivolt, and the drains of the timer's and the detector's copies swing by the supply, so their edges coupled a
+  few millivolts into the core for 0.3 us as the detector switched. A cascode on those copies moved the coupling to
+  pcas. They now hang from a second mirror (psub), whose input drain sits still.
+- **At enable the detector could start from a low node.** In power-down the detector's node is left floating, and it
+  could let the timer start before the detector had read the supply. While the kick is active the node is now held
+  high.
+- **The rebuilt bias widened the notch's drift at the hot crossings of a low supply.** At ss, 85 C, 1.08 V with rppd
+  at bcs the held notch moved from -1.01% to -1.64% (`make crossed`), and the bound for a process half a step from a
+  code grew from 2.91% to 3.57%, over the 3% limit (`notch_trim_range` in `signoff/pending`). At the locked fast_hot
+  corner the drift stays -1.31% (-1.27% before). The old bias lost about 6% of its current at 1.08 V and the new one
+  does not, so a bias whose current rises less with temperature was tried: a quarter of the core's resistor in rsil,
+  which brings the rise of the current from 27 C to 85 C at ff, 1.08 V from 22% to 16% (17% with the old bias), gave
+  -1.69% at ss, 85 C, 1.08 V, -1.62% at ff, 85 C, 1.08 V and +1.45% at ss, -40 C, 1.32 V (notch bench at those
+  crossings, 2026-12-21), no better. The drift does not follow the bias's temperature slope, the cause was not traced
+  further, and the core keeps rppd alone.
