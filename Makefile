@@ -15,7 +15,7 @@ KIT_TYPICAL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdc
 KIT_VERILOG    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES  := rtl/dabif_sequencer.sv rtl/dabif_trim_decoder.sv rtl/dabif_logic.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
-.PHONY: all loop logic model flow records burst levels plots layout extracted plot netlist coefficients test test-tools blocks crossed long signoff results pending clean
+.PHONY: all loop logic model flow records burst levels plots wake-plot layout extracted plot netlist coefficients test test-tools blocks crossed long signoff results pending clean
 
 # Run the modulator at typical and print its tone and SNDR
 all: loop
@@ -166,6 +166,11 @@ records: logic extracted model
 plots: records
 	signoff sim $(SIGNOFF_CONFIG) wake --corner tt --samples 0 --out build/fig_wake
 	tclsh doc/figures.tcl build
+
+# Plot the wake-up curve alone from a wake run at tt
+wake-plot: logic extracted
+	signoff sim $(SIGNOFF_CONFIG) wake --corner tt --samples 0 --out build/fig_wake
+	tclsh doc/figures.tcl build wake.png
 
 # Run the transistor loop through a +6 dBFS burst at tt, outside CI
 BURST_CONFIG := build/burst/dabif_burst.toml

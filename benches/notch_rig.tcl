@@ -86,16 +86,30 @@ proc notch_rig::figures {text names} {
     return $result
 }
 
-# Run an ngspice deck in batch mode and return its output
+# Run an ngspice deck in batch mode and return what it printed.
+# Its notes go to stderr unbuffered and broke a printed figure in two when both
+# streams shared the log, so stderr is kept apart and added to the log's end.
 proc notch_rig::ngspice {deck} {
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set notes [file rootname $deck].stderr
+    set status [catch {exec ngspice -b $deck > $log 2> $notes} message]
+    set text ""
+    set stderr ""
+    foreach {path name} [list $log text $notes stderr] {
+        if {[file exists $path]} {
+            set handle [open $path]
+            set $name [read $handle]
+            close $handle
+        }
+    }
+    file delete $notes
+    set handle [open $log a]
+    puts $handle "\n* stderr of ngspice\n$stderr"
+    close $handle
+    if {$status} {
         error "ngspice failed on $deck: $message"
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^.*(Timestep too small|Error:|ERROR|simulation\(s\) aborted).*$} $text line]} {
+    if {[regexp -line {^.*(Timestep too small|Error:|ERROR|simulation\(s\) aborted).*$} "$text\n$stderr" line]} {
         error "ngspice reported a failure in $log: [string trim $line]"
     }
     return $text

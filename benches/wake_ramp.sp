@@ -4,10 +4,10 @@
 * benches/wake.tcl runs this deck with 100 us and 1 ms ramps, where the whole
 * macro would take too long. Data valid is taken 15 clock periods after
 * bias_ready rises: the sequencer raises valid on the sixteenth rising clock
-* edge after it sees en and bias_ready high (two synchronizer edges, the
-* first gated edge and thirteen counts), so 15 periods is the shortest delay
-* that any phase of the clock gives, and the least settled bias. The wake
-* bench checks that delay on the macro's own ramp cases.
+* edge after it sees en and bias_ready high (two synchronizer edges, thirteen
+* counted gated edges and the one that raises valid), so 15 periods is the
+* shortest delay that any phase of the clock gives, and the least settled
+* bias. The wake bench checks that delay on the macro's own ramp cases.
 .param fs=8e6 period={1/fs}
 .param ramp=100u settle=20u
 .param logic_periods=15

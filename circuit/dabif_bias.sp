@@ -13,12 +13,9 @@ xen2p en_buf en_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xen2n en_buf en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * beta-multiplier core
-* Every PMOS of the core and its outputs is built from 4 um fingers, because
-* the kit's model gives a single finger wider than about 16 um far less
-* current per micron, so only equal fingers give exact ratios. The cascodes
-* hold the drains of M3, M4 and the outputs at pcas plus one Vsg, and the
-* drain of M2 at the gate voltage of xma, so no current-setting drain follows
-* the supply (drain-induced shifts of M2 alone moved the current 30% per volt).
+* Ratios use equal 4 um fingers, because the kit's model gives a finger wider
+* than about 16 um far less current per micron. Every current-setting drain is
+* cascoded, because the drain of M2 alone moved the current 30% per volt.
 xm3 m3_drain pgate vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 2.5 uA per branch, three 4 um fingers
 xm3c ngate pcas m3_drain vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ cascode, fingers as M3, short for a light pcas
 xm4 m4_drain pgate vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -29,20 +26,15 @@ xm2c pgate ncas m2_drain vss sg13_lv_nmos w=24u l=1u ng=6 as=5.44p ad=5.44p ps=3
 xrb core_source vss vss rppd w=1u l=110u b=0 ps=0.18u  $ about 28 kOhm, 10 uA out at tt
 
 * hold the drain of M2
-* xma compares the drain of M2 with its own Vgs at a sixth of the branch
-* current and drives the gate of xm2c, so that drain stays put to within a
-* millivolt as the drain of xm2c follows the supply. Half the density of M1
-* puts it about 0.1 V above the source of M2 at ff, 85 C, and keeps M4's branch
-* working from 0.8 V at ss.
+* A plain cascode let the drain of M2 follow the supply by 15 mV. xma drives
+* the cascode gate to hold it at its own Vgs, within a millivolt.
 xncass ncas pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of M4, 0.8 uA
 xma ncas m2_drain vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets the drain of M2
 xncasoff ncas en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds xm2c off in power-down
 
 * bias the PMOS cascodes
-* pcas sits one Vsg and about 0.15 V below the supply, so M3, M4 and the
-* outputs keep about 0.15 V across them. Its sink is mirrored from a copy of
-* M4, not of M1: with M4 on and the cascodes off the sink is strong and turns
-* them on, where a copy of M1 left the core stuck with the cascodes off.
+* The sink copies M4, not M1. A copy of M1 left the core stuck with M4 on and
+* the cascodes off.
 xpcasp pcas_ref pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of M4, 0.8 uA
 xpcasn pcas_ref pcas_ref vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpcass pcas pcas_ref vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1:1 with xpcasn
@@ -50,8 +42,6 @@ xrpcas vdd pcas_top vss rppd w=0.5u l=350u b=0 ps=0.18u  $ about 180 kOhm, 0.15 
 xpcasd pcas pcas pcas_top vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ finger and length of the cascodes
 
 * hold the core off
-* With en low pgate sits at vdd, ngate and ncas at vss, so M2 leaks only
-* through two off devices in series.
 xoffp pgate en_buf vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoffn ngate en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -68,10 +58,8 @@ xo2 o2_drain pgate vdd vdd sg13_lv_pmos w=48u l=2u ng=12 as=5.44p ad=5.44p ps=32
 xo2c ib_ota2 pcas o2_drain vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * mirror the bias for the detector and the timer
-* pgate and pcas move the outputs by about 2% per millivolt, and a copy whose
-* drain swings (the detector's node, the timer) coupled its edge into them by
-* a few millivolts for 0.3 us. Such copies hang from psub, a second mirror
-* whose own input drain sits still, so their edges stay off the core.
+* Copies whose drains swing hang from psub. Taken from pgate, their edges moved
+* the outputs by up to 1.4% for 0.3 us.
 xsubp sub_drain pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of M4, 0.8 uA
 xsubc sub_n pcas sub_drain vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ cascode as the core's
 xsubn sub_n sub_n vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long, so psub sitting above sub_n barely moves the copy
@@ -89,15 +77,10 @@ xdivn div_bottom en_buf vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p 
 xvcmoff vcm en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sense the supply
-* A PMOS diode and an NMOS diode in series from vdd draw a current that rises
-* steeply once vdd passes one Vsg plus one Vgs, which is also what the branch
-* of M4 and M2 needs, so the threshold follows the bias's own lowest supply
-* over process and temperature: 0.73 V to 0.96 V over the locked corners and
-* the crossings, 0.08 V to 0.2 V above the supply where the bias comes within
-* 2% of its final value. xse mirrors that current against a finger of xsubd
-* (xfl). While the supply is low, xfx adds an eighth of xfl, which gives 28 mV
-* to 45 mV of hysteresis. Long, large devices keep the threshold's mismatch
-* sigma near 8 mV.
+* The diode stack trips at one Vsg plus one Vgs, the supply that the branch of
+* M4 and M2 needs, so the threshold follows the bias over process and
+* temperature (0.73 V to 0.96 V, sigma near 8 mV). xfx adds 28 mV to 45 mV of
+* hysteresis.
 xstsw stack_source en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ opens the stack in power-down
 xdp stack_top stack_top stack_source vdd sg13_lv_pmos w=1.4u l=17u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ low density, large area
 xdn stack_top stack_top vss vss sg13_lv_nmos w=1.4u l=17u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -105,13 +88,12 @@ xse supply_high_n stack_top vss vss sg13_lv_nmos w=6.4u l=17u ng=1 as=2.72p ad=2
 xfl supply_high_n psub vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of xsubd
 xfx extra_drain psub vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ hysteresis
 xfxsw supply_high_n supply_ok extra_drain vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ on while the supply is low
-* While the kick is active the detector reads a low supply, so that a node left
-* low in power-down or at the start of a ramp cannot let the timer run early.
+* Hold the detector low during the kick, so that a node left low in power-down
+* cannot start the timer early.
 xkinvp kick_n kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkinvn kick_n kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhkick supply_high_n kick_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* xchigh slows the regenerative edge of the hysteresis loop, which the solver
-* lost in one mismatch sample without it, and filters short supply glitches.
+* Slow the hysteresis loop's edge, which the solver lost in one mismatch sample.
 xchigh supply_high_n vss cap_cmim w=6u l=6u  $ about 54 fF
 xokp supply_ok supply_high_n vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long, limits the crowbar current on a slow ramp
 xokn supply_ok supply_high_n vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -119,10 +101,8 @@ xlowp supply_low supply_ok vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.1
 xlown supply_low supply_ok vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * time the settling
-* The timer charges from psub. It is held empty while the kick is active or the supply is
-* low, so ready cannot rise before the loop has let go of start-up and the
-* supply has passed the detector's threshold. At enable the detector takes
-* 0.15 us to 0.3 us to read the supply, so the timer adds only 0.1 us.
+* The timer stays empty while the kick is active or the supply is low. The
+* detector already takes 0.15 us to 0.3 us at enable, so the timer is short.
 xtimer timer psub vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ one finger of xsubd, 0.8 uA at tt
 xtkick timer kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtoff timer en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -38,7 +38,7 @@ across the two summer nodes.
 |---|---|---|
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | clk | input | 8 MHz CMOS clock, may run while en is low |
-| en | input | High enables the macro, low powers it down and resets the sequencer. May be tied high, because bias_ready waits for the supply (one crossed corner is open, `wake_ramp_crossing` in `signoff/pending`) |
+| en | input | High enables the macro, low powers it down and resets the sequencer. May be tied high through a supply ramp of 1 us to 1 ms, because bias_ready waits for the supply detector, above whose threshold the bias is flat (datasheet, "Power modes and wake-up") |
 | inp, inn | input | IF input, common mode VDD/2 plus or minus 0.1 V, full scale VDD/2 differential peak |
 | trim[3:0] | input | Integration-capacitor code, static |
 | bit | output | Retimed one-bit stream, changes after the rising clk edge |
@@ -46,13 +46,15 @@ across the two summer nodes.
 
 ## Results
 
-The OTA core and the capacitor bank are drawn. Every bench of `signoff/dabif.toml` simulates the drawn OTA through
+The OTA core and the capacitor bank are drawn. `signoff/dabif_supply.toml` samples the bias's supply detector with
+mismatch at the hot crossings of a low supply (ss and ff, 85 C, 1.08 V), where the fourth design review found its
+threshold too close to the supply. Every bench of `signoff/dabif.toml` simulates the drawn OTA through
 its extraction with parallel fingers merged and couplings under 0.1 fF moved to ground, and the drawn bank through
 Magic's extraction, while the other blocks are schematics with estimated wire loads. The corners are tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 85 C, res and cap bcs).
 
 Every figure that a sign-off row judges is in [`doc/results.md`](doc/results.md). `doc/results.tcl` writes it from the
-reports that `signoff run` leaves for both configurations, and the file names the commit and date of its run. For each
+reports that `signoff run` leaves for the three configurations, and the file names the commit and date of its run. For each
 row it gives the limit, the worst figure, the corner or mismatch sample where it fell, each corner's value, and
 whether the figure comes from the model, the schematic, the extracted layout, the logic in Icarus or the routed and
 committed logic. A figure of `signoff/dabif.toml` reads schematic because some of its blocks are, although its benches
@@ -111,7 +113,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | Runs the modulator once at the typical corner and prints its trim code, the loop figures, the bitstream's tone (`tone_dbfs`, `tone_error_db`) and in-band SNDR (`sndr_db`) |
-| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, compiles the model, routes the logic, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml` and `signoff/dabif.toml`, prints `signoff/pending`, and writes and prints the results table `build/results.md` |
+| `make test` | What CI runs: synthesizes the logic, draws and extracts the core, compiles the model, routes the logic, runs the Tcl tests and the block benches, runs `signoff run` whole on `signoff/dabif_core.toml`, `signoff/dabif_supply.toml` and `signoff/dabif.toml`, prints `signoff/pending`, and writes and prints the results table `build/results.md` |
 | `make results` | Writes `doc/results.md` from the sign-off reports in `build/signoff` of the last `make test` |
 | `make layout` | Draws the OTA core and the capacitor bank into `build/layout/*.gds` and fails on any Magic DRC error |
 | `make extracted` | Extracts the drawn OTA, merges its parallel fingers and moves its couplings under 0.1 fF to ground, for the netlist that the benches simulate |
@@ -124,6 +126,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 | `make model` | Compiles the real-number loop model with Verilator into `build/model` |
 | `make records` | Runs the model's long records at every corner (SNDR against level, a 65536-sample spectrum) and the notch at every trim code, and writes `doc/model_records.txt` |
 | `make plots` | Runs `make records` and a wake-up run at tt, and writes the datasheet's curves (`doc/*.png`) with gnuplot |
+| `make wake-plot` | Runs the wake-up bench at tt and writes the datasheet's wake-up curve (`doc/wake.png`) alone |
 | `make burst` | Runs the transistor loop at tt through a 400-cycle burst at +6 dBFS, outside CI |
 | `make levels` | Runs the transistor loop at 0 dBFS and -2 dBFS at each locked corner, outside CI, and writes `build/level/results.txt` |
 
@@ -173,7 +176,7 @@ before the sign-off. Without the routed netlist the bench fails.
 |---|---|
 | `circuit/` | One block a file: leaf blocks (`dabif_ota_core`, `dabif_capbank`, `dabif_summer`, `dabif_comparator`, `dabif_dac`, `dabif_bias`) and their parents (`dabif_ota`, `dabif_integrator`, `dabif_resonator`, `dabif_clocking`, `dabif_modulator`), and the generated gate netlist |
 | `layout/` | Magic script of the drawn core, the finger merge and wiring reduction for its extraction, and the layout plot |
-| `benches/` | ngspice decks, the notch rig and search, the command benches of the loop, model, agreement, sequencer and flow, the comparator's post script, the writer of the configurations for the runs outside CI (`config.tcl`), and the crossed-corner runner |
+| `benches/` | ngspice decks, the notch rig and search, the command benches of the loop, wake-up, model, agreement, sequencer and flow, the comparator's post script, the writer of the configurations for the runs outside CI (`config.tcl`), and the crossed-corner runner |
 | `rtl/` | Wake-up sequencer and trim decoder in SystemVerilog, the synthesis script and the gate-netlist writer |
 | `flow/` | Configuration, constraints and run script of the logic's place and route, and the timing of the routed and committed netlists |
 | `model/` | Real-number loop model and its runner in SystemVerilog, the Tcl procedures that run it, and the coefficient solve |

@@ -348,3 +348,8 @@ bcs, on 2026-12-21.
   -1.69% at ss, 85 C, 1.08 V, -1.62% at ff, 85 C, 1.08 V and +1.45% at ss, -40 C, 1.32 V (notch bench at those
   crossings, 2026-12-21), no better. The drift does not follow the bias's temperature slope, the cause was not traced
   further, and the core keeps rppd alone.
+- **A figure of the model's block deck broke in two in CI.** The first `.ci/run` of the rebuilt bias (commit 6f84227)
+  failed at fast_hot: the block deck's operating point now takes dynamic gmin stepping, whose note ngspice writes
+  unbuffered to stderr, and in the shared log it landed inside the printed line of `pole1_re`, so the model bench
+  stopped with "the deck printed no pole1_re" and the planted summer fault could not be judged. The rigs now keep
+  ngspice's stderr apart, check both streams for failures, and add stderr to the end of the log.
