@@ -15,7 +15,7 @@ set corners {
     ff_wcs_cold   {process ff vdd 1.08 temp -40 res wcs cap wcs}
     ff_wcs_hot    {process ff vdd 1.08 temp 85  res wcs cap wcs}
 }
-set benches {ota cmfb_loaded capbank summer comparator notch bias startup wake}
+set benches {ota cmfb_loaded capbank summer comparator notch bias startup detector wake}
 if {[llength $argv]} {
     set benches $argv
 }

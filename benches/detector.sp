@@ -23,6 +23,10 @@ xd2 d2 d2 0 0 sg13_lv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
 * load vcm with gate capacitance
 cvcm vcm 0 0.1p
 
+* load ready with a flip-flop reset pin
+xrn 0 ready 0 0 sg13_lv_nmos w=1.68u l=0.13u ng=1 as=0.57p ad=0.57p ps=4.04u pd=4.04u
+xrp vdd ready vdd vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 as=0.43p ad=0.43p ps=3.2u pd=3.2u
+
 * As the supply falls past the release, the timer and ready snap within 30 ns
 * at 0.75 V; at reltol 1e-4 the solver stopped there in one mismatch sample of
 * thirty, and 1e-5 ran it through with the same threshold within 0.01 mV.

@@ -79,7 +79,7 @@ xvcmoff vcm en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 * sense the supply
 * The diode stack trips at one Vsg plus one Vgs, the supply that the branch of
 * M4 and M2 needs, so the threshold follows the bias over process and
-* temperature (0.73 V to 0.96 V, sigma near 8 mV). xfx adds 28 mV to 45 mV of
+* temperature (0.73 V to 0.96 V, sigma near 8 mV). xfx adds 25 mV to 41 mV of
 * hysteresis.
 xstsw stack_source en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ opens the stack in power-down
 xdp stack_top stack_top stack_source vdd sg13_lv_pmos w=1.4u l=17u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ low density, large area
@@ -93,8 +93,6 @@ xfxsw supply_high_n supply_ok extra_drain vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=
 xkinvp kick_n kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkinvn kick_n kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhkick supply_high_n kick_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Slow the hysteresis loop's edge, which the solver lost in one mismatch sample.
-xchigh supply_high_n vss cap_cmim w=6u l=6u  $ about 54 fF
 xokp supply_ok supply_high_n vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long, limits the crowbar current on a slow ramp
 xokn supply_ok supply_high_n vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlowp supply_low supply_ok vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -402,7 +402,7 @@ a 93-cycle tt loop and profiled a 73-cycle loop deck.
      - The detector is a PMOS diode and an NMOS diode in series, both long and of low density, whose current is
        mirrored against a copy of the bias: it trips at one Vsg plus one Vgs, the supply that the bias's own
        critical branch needs, so it follows the bias over process and temperature. A quarter more reference current
-       while the supply is low gives 28 mV to 45 mV of hysteresis. The detector and the timer hang from a second
+       while the supply is low gives 25 mV to 41 mV of hysteresis. The detector and the timer hang from a second
        mirror, so their edges stay off the core, and the detector reads a low supply while the kick is active.
      - ``signoff/dabif_supply.toml``: rows ``supply_threshold_mean`` (1020 mV or less) and
        ``supply_threshold_sigma`` (15 mV or less), which together hold the mean plus 4 sigma under 1080 mV, and

@@ -15,10 +15,13 @@ a time. The locked corners are not changed by it.
 | ff_wcs_cold | ff | 1.08 V | -40 C | wcs |
 | ff_wcs_hot | ff | 1.08 V | 85 C | wcs |
 
-All figures below are on the schematic. They come from one run of `tclsh benches/crossed.tcl ota cmfb_loaded capbank
-summer comparator notch bias startup detector wake` (the script behind `make crossed`, with the detector bench added)
-on the tree of the rebuilt bias on 2026-12-21, before its commit. Every locked row and every row of the project's own
-that these benches print was met at every crossing (72 row checks), and none of the blocks stopped working.
+All figures below are on the schematic. They come from runs of `tclsh benches/crossed.tcl` (the script behind
+`make crossed`, whose bench list now holds the detector bench) on the tree of the rebuilt bias on 2026-12-21: one of
+every bench, then one of the bias, start-up, detector and wake benches after a capacitor on the detector's node was
+removed, and one of the detector bench after its ready output was loaded with a flip-flop pin (`doc/failures.md`).
+The notch and block tables come from the first run, because that capacitor carries no DC current, and the OTA and
+loaded-CMFB benches gave the same figures without it at the locked corners. Every row that these benches print was met at every
+crossing, and none of the blocks stopped working.
 
 ## Resonator notch
 
@@ -58,16 +61,15 @@ The old bias gave as little as 38.6 dB at ss_bcs_hot, where it lost current with
 
 | Crossing | bias_ready after en, bias off its final value then | Bias supply current | Detector threshold, release | Bias departure from the release to 1.32 V | Ramp start-up, bias error 2 us after a 10 us ramp |
 |---|---|---|---|---|---|
-| ss_cold_high | 0.25 us, 11.7% | 27.2 uA | 860.6 mV, 832.7 mV | 0.23% | 1e-7 % |
-| ff_hot_low | 0.33 us, 3.9% | 47.8 uA | 806.9 mV, 763.4 mV | 0.25% | 2e-8 % |
-| ss_bcs_cold | 0.38 us, 1.9% | 32.2 uA | 898.5 mV, 870.3 mV | 0.18% | 2e-7 % |
-| ss_bcs_hot | 0.51 us, 0.32% | 48.5 uA | 956.6 mV, 914.5 mV | 0.11% | 2e-6 % |
-| ff_wcs_cold | 0.27 us, 11.7% | 25.6 uA | 725.2 mV, 693.4 mV | 0.22% | 2e-7 % |
-| ff_wcs_hot | 0.33 us, 5.7% | 37.0 uA | 740.4 mV, 699.1 mV | 0.32% | 4e-7 % |
+| ss_cold_high | 0.21 us, 25.5% | 27.2 uA | 858.8 mV, 834.2 mV | 0.23% | 3e-8 % |
+| ff_hot_low | 0.29 us, 8.3% | 47.8 uA | 805.9 mV, 764.7 mV | 0.25% | 5e-7 % |
+| ss_bcs_cold | 0.33 us, 4.5% | 32.2 uA | 897.2 mV, 871.3 mV | 0.18% | 2e-7 % |
+| ss_bcs_hot | 0.45 us, 1.1% | 48.5 uA | 955.4 mV, 915.6 mV | 0.11% | 1e-6 % |
+| ff_wcs_cold | 0.23 us, 24.3% | 25.6 uA | 723.7 mV, 694.9 mV | 0.21% | 5e-8 % |
+| ff_wcs_hot | 0.28 us, 13.7% | 37.0 uA | 739.1 mV, 700.7 mV | 0.32% | 9e-9 % |
 
 bias_ready marks the end of the start-up, not a settled bias: the bias is within 2% of its final value 0.3 us to
-0.45 us after en, well before data-valid. bias_ready comes 0.51 us after en at ss_bcs_hot, just over the 0.5 us that
-the architecture's blocks table budgets for it, while valid stays within the sequencer's 2.6 us there (below).
+0.45 us after en, well before data-valid.
 
 The wake bench powers the macro up with en tied high through 1 us and 10 us supply ramps and runs both phases of en at
 full supply, and runs the bias block with the sequencer's shortest delay through 100 us and 1 ms ramps. The table

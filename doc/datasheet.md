@@ -94,17 +94,29 @@ When en rises, the bias starts and raises bias_ready once its start-up has let g
 the supply above its threshold. The sequencer synchronizes en and bias_ready, holds both integrators in reset for
 seven clock cycles, releases them and raises valid six cycles later. It is reset asynchronously while en or
 bias_ready is low. When en falls, valid falls at once, the integrators return to reset, the clock gate stops every
-flip-flop but the enable synchronizer, the DAC drivers float and the bias is switched off. The wake-up time and the
-bias error at valid are sign-off rows (`wake_time`, `wake_bias`), each the worst of three cases: en rising just after
-and just before a clock edge at full supply, and a 10 us supply ramp with en tied high.
+flip-flop but the enable synchronizer, the DAC drivers float and the bias is switched off.
 
-You can tie en high and let the supply ramp. The supply detector keeps bias_ready low until the supply has passed 0.94
-V at tt (0.88 V at slow_cold, 1.01 V at fast_hot), a threshold that rises with temperature as the supply that the bias
-needs does. In the CI run that `doc/results.md` names, valid rose 0.31 us, 0.82 us and 0.06 us after a 10 us ramp had
-reached 95% of the supply at tt, slow_cold and fast_hot. Only this ramp speed has been run. At the crossing of slow
-transistors, -40 C and a 1.32 V supply the same ramp raised valid with the bias 4.52% low (a wake run with that
-corner, 2026-12-21), which is open in `signoff/pending`. Where your part can meet that crossing, or your supply ramps
-more slowly than 10 us, raise en after the supply is up. The detector draws nothing with en low.
+You can tie en high and let the supply ramp, or raise en at any time after the supply is up. The bias holds its
+current within 0.3% from 0.85 V up to 1.32 V, and the supply detector keeps bias_ready low until the supply has
+passed its threshold, which follows the supply that the bias needs: 0.81 V to 0.86 V at the locked corners and
+0.73 V to 0.96 V at the crossings of `doc/crossed_corners.md`, with a mismatch sigma of about 8 mV. The wake-up time
+and the bias error at valid are sign-off rows (`wake_time`, `wake_bias`), each the worst of six cases at every
+corner: supply ramps of 1 us, 10 us, 100 us and 1 ms with en tied high, and en rising just after and just before a
+clock edge at full supply. The two slow ramps run on the bias block with the sequencer's shortest delay after
+bias_ready, where the whole macro would take too long to simulate. In the CI run that `doc/results.md` names:
+
+| Case | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 us ramp, bias error at valid | RAMP1_TT | RAMP1_SC | RAMP1_FH |
+| 10 us ramp | RAMP10_TT | RAMP10_SC | RAMP10_FH |
+| 100 us ramp | RAMP100_TT | RAMP100_SC | RAMP100_FH |
+| 1 ms ramp | RAMP1M_TT | RAMP1M_SC | RAMP1M_FH |
+| Supply when valid rises on the 1 ms ramp | VRAMP1M_TT | VRAMP1M_SC | VRAMP1M_FH |
+| en to valid, worse phase of the clock | PHASE_TT | PHASE_SC | PHASE_FH |
+
+Ramps faster than 1 us or slower than 1 ms were not run. The detector has 25 mV to 41 mV of hysteresis, so a supply
+droop that stays above the release keeps valid high. A droop below it drops bias_ready, and with it valid, resets
+both integrators, and the macro wakes again as after a ramp. The detector draws nothing with en low.
 
 ![Wake-up at tt](wake.png)
 

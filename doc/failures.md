@@ -321,13 +321,14 @@ bcs, on 2026-12-21.
   between ss cold and ss hot. Lower density (longer diodes) placed it instead.
 - **The solver lost the detector's snap in one mismatch sample of thirty.** With `signoff run` of
   `signoff/dabif_supply.toml`, one ss, 85 C sample stopped with "timestep too small" at the release on the falling
-  supply, where the hysteresis loop snaps. A 54 fF capacitor on the detector's node runs it through. Later one ff,
+  supply, where the hysteresis loop snaps. A 54 fF capacitor on the detector's node ran it through. Later one ff,
   85 C sample stopped at the same event, where the timer and ready also snap within 30 ns at 0.75 V, and the detector
-  bench now runs at reltol 1e-5, which gave the same threshold within 0.01 mV as a run with 20 fF on en.
+  bench now runs at reltol 1e-5, which gave the same threshold within 0.01 mV as a run with 20 fF on en. The
+  capacitor was then removed again (below), and all sixty samples run through at reltol 1e-5 without it.
 - **bias_ready took 0.68 us at tt and 1.03 us at slow_cold.** The new timer's copy of the bias was a quarter of the
   old, and the detector's long diodes take 0.15 us to 0.3 us to read the supply at enable. The timer now charges
-  0.1 pF from a 4 um finger, and the detector's diodes are 1.4 um by 17 um. bias_ready rises 0.18 us to 0.41 us after
-  en at the locked corners and 0.51 us at ss, 85 C with rppd at bcs.
+  0.1 pF from a 4 um finger, and the detector's diodes are 1.4 um by 17 um. bias_ready rises 0.28 us after en at tt
+  and 0.21 us to 0.45 us at the six crossings (`make crossed`).
 - **The bias overshot ten times and settled in 0.6 us.** The kick pulls pgate to a quarter of the supply, the pcas sink
   follows and pulls the PMOS cascode gate to ground, and pcas then recovered through 180 kOhm into 0.9 pF. Cascodes of
   0.5 um length halve that load, and the kick no longer pulls pcas itself. The bias is within 2% 0.3 us to 0.45 us
@@ -353,3 +354,12 @@ bcs, on 2026-12-21.
   unbuffered to stderr, and in the shared log it landed inside the printed line of `pole1_re`, so the model bench
   stopped with "the deck printed no pole1_re" and the planted summer fault could not be judged. The rigs now keep
   ngspice's stderr apart, check both streams for failures, and add stderr to the end of the log.
+- **The model's block deck lost its operating point under the planted summer fault.** The second `.ci/run` (commit
+  eafb13f) failed the planted fault `summer_x2_uncrossed`: at tt, with the fault applied, the block deck's operating
+  point failed (Newton, both gmin steppings and source stepping), so the fault's row gave no value. The old bias
+  converged there, and removing any one part of the new bias's detector also did, the 54 fF capacitor on the
+  detector's node among them, which carries no DC current. More DC iterations and gmin steps found that point but
+  put the nominal slow_cold deck on another one (the second integrator's gain 0.35 instead of 0.99), and an operating
+  point from a transient (ngspice's optran) left the open integrators of that deck off their balance, so neither is
+  used. The capacitor is gone. Without it the nominal decks of the three corners converge to the same points as with
+  it, the planted decks converge at all three, and the detector bench's reltol 1e-5 keeps its samples running.
