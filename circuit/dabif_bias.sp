@@ -79,7 +79,7 @@ xvcmoff vcm en_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 * sense the supply
 * The diode stack trips at one Vsg plus one Vgs, the supply that the branch of
 * M4 and M2 needs, so the threshold follows the bias over process and
-* temperature (0.73 V to 0.96 V, sigma near 8 mV). xfx adds 25 mV to 41 mV of
+* temperature (0.72 V to 0.96 V, sigma near 8 mV). xfx adds 25 mV to 41 mV of
 * hysteresis.
 xstsw stack_source en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ opens the stack in power-down
 xdp stack_top stack_top stack_source vdd sg13_lv_pmos w=1.4u l=17u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ low density, large area

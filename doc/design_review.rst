@@ -391,10 +391,11 @@ a 93-cycle tt loop and profiled a 73-cycle loop deck.
        stays within 0.3% from 0.85 V to 1.32 V at every locked corner (scratch sweeps of 0 V to 1.32 V, 2026-12-21).
        The wake bench runs ramps of 1 us and 10 us on the macro and of 100 us and 1 ms on the bias block with the
        sequencer's shortest delay after bias_ready (15 periods, checked on the macro's own ramps).
-     - Rows ``wake_time`` and ``wake_bias`` (the worst of the four ramps and both phases of en) and
-       ``supply_bias_flat`` (the output's largest departure from its value at the corner's supply, from the detector's
-       release up to 1.32 V) at every corner. ``make crossed`` runs them at six crossings
-       (``doc/crossed_corners.md``).
+     - Rows ``wake_time`` and ``wake_bias`` (the worst of the four ramps and both phases of en, at worst 2.25 us and
+       0.28% in the CI run of commit 82c7302) and ``supply_bias_flat`` (the output's largest departure from its value
+       at the corner's supply, from the detector's release up to 1.32 V, at worst 0.35%) at every corner.
+       ``make crossed`` runs them at six crossings (``doc/crossed_corners.md``), where the ramp that the old bias
+       failed at ss, -40 C, 1.32 V now gives 0.43%.
    * - DR44
      - The detector's threshold sat at 1.029 V with a sigma of 22.7 mV at ss, 85 C, 1.08 V, so about 1% of parts never
        raised ready, and it had no hysteresis.
@@ -407,10 +408,19 @@ a 93-cycle tt loop and profiled a 73-cycle loop deck.
      - ``signoff/dabif_supply.toml``: rows ``supply_threshold_mean`` (1020 mV or less) and
        ``supply_threshold_sigma`` (15 mV or less), which together hold the mean plus 4 sigma under 1080 mV, and
        ``supply_bias_flat_sampled``, each over 30 mismatch samples at ss and at ff, 85 C, 1.08 V with rppd and
-       cap_cmim at bcs. Row ``supply_hysteresis`` (20 mV or more) at every locked corner.
+       cap_cmim at bcs (952.3 mV and 8.1 mV at ss in the CI run of commit 82c7302, 15 sigma under 1.08 V). Row
+       ``supply_hysteresis`` (20 mV or more, at least 24.6 mV) at every locked corner.
    * - DR45
      - DABIF4's two new bias legs take the bias from 36.6 uA to about 51 uA, over the 40 uA of the blocks table.
      - Moderate
      - DABIF4's bias budget is 55 uA, inside its 1.2 mW. The rebuilt DABIF bias draws 36.3 uA at tt with its two
-       legs (``bias`` bench, ``signoff sim`` here, 2026-12-21).
+       legs (``bias`` in ``make blocks`` of the CI run of commit 82c7302).
      - DABIF4's power row, once DABIF4 is built (*pending*: ``dabif4`` in ``signoff/pending``).
+   * - DR46
+     - ``loop_runtime`` said that slow_cold repeats on gear, while the README said that every loop run of the CI
+       sign-off ran through on trapezoidal integration.
+     - Moderate
+     - ``loop_runtime`` and the README state what the logs of the last CI run show: in the run of commit 82c7302 all
+       twelve loop transients (three corners, eight samples and the agreement run) printed one start and no stop, so
+       none was repeated on gear. With the old bias, the CI run of 8ac10f2 had repeated slow_cold twice.
+     - The loop and agreement benches print each transient they start and each stop, in CI's output.

@@ -69,7 +69,9 @@ on a clean clone whose commit and date `doc/results.md` names.
 |---|---|---|---|---|
 | OTA phase margin with 30 fF on each fold node | 62 degrees or more | 62.9 degrees | fast_hot | schematic, a bench with those loads |
 | OTA supply current, loaded DC gain | 250 uA, 40 dB | 248.1 uA, 40.86 dB | tt | extracted, `ota` in the CI run |
-| Bias current into each OTA | 10 uA | 10.08 uA, 7.18 uA, 13.74 uA | tt, slow_cold, fast_hot | schematic, `ota` in the CI run |
+| Bias current into each OTA | 10 uA | 10.10 uA, 6.89 uA, 14.01 uA | tt, slow_cold, fast_hot | schematic, `ota` in the CI run |
+| Bias supply current, both OTA legs loaded | 40 uA | 36.3 uA | tt | schematic, `bias` in `make blocks` of the CI run |
+| bias_ready after en at full supply | 0.5 us | 0.247 us | tt | schematic, `bias` in `make blocks` of the CI run |
 | Comparator decision at 1 mV | 10 ns or less | 7.24 ns | slow_cold | schematic, `comparator` in `make blocks` of the CI run |
 | Comparator offset, 3 sigma of 8 samples | 5 mV or less | 4.0 mV | tt | schematic, `comparator_offset` in `make blocks` of the CI run |
 | Clock to output of bit, 10 fF load | | 0.934 ns at most, 0.416 ns at least | slow_cold (rising), fast_hot (falling) | schematic, `clocking` in `make blocks` of the CI run |
@@ -78,7 +80,7 @@ on a clean clone whose commit and date `doc/results.md` names.
 | Reset switch time constant, full bank | under 100 ns | 8.0 ns | slow_cold | extracted, `capbank` in `make blocks` of the CI run |
 | Notch trim code at 27 C | not at either end | 7, 1, 14 | tt, slow_cold, fast_hot | extracted, `notch` in the CI run |
 | Notch held at the crossed corners | 3% | 2.18% | ss, -40 C, 1.32 V | schematic, `make crossed` (`doc/crossed_corners.md`) |
-| Worst held notch for any process between the corners | 3% | 2.91% by analysis | ff, 85 C, 1.08 V | `signoff/pending` |
+| Worst held notch for any process between the corners | 3% | 3.57% by analysis | ss, 85 C, 1.08 V, rppd at bcs | `signoff/pending`, `doc/crossed_corners.md` |
 | Coefficient match residual | | 5.45e-3 | | `make coefficients` |
 
 Every analog block is simulated as kit transistors. In the loop and wake-up benches the wake-up sequencer and trim
@@ -90,11 +92,13 @@ the corners.
 
 The loop runs on trapezoidal integration at reltol 1e-4. A run that ngspice stops with "timestep too small" is
 repeated on gear at the same reltol, then also with vntol at 10 uV, and the bench prints each stop
-(`doc/failures.md`). In the CI run every loop run went through on trapezoidal integration but slow_cold's, which
-stopped at 15.56 us on a rising clock edge, then on gear at 0.73 us in the bias start-up, and ran through on gear with
-vntol at 10 uV. A tt loop run took 385.5 s of CPU with its trim search in a `signoff sim` run here (327.0 s before the
-kit buffers, 2026-12-21), and `make test` took 117.9 CPU minutes (21.6 wall minutes) on 8 cores in the CI run (129.9
-and 23.6 for commit f01f961, 134.3 and 24.5 for commit 938ff6c, on the same circuits and benches).
+(`doc/failures.md`). In the CI run all twelve loop transients (three corners, eight mismatch samples and the
+agreement run) went through on trapezoidal integration with no stop, where with the bias before this one slow_cold
+had stopped twice and run through on gear with vntol at 10 uV (CI run of commit 8ac10f2). A tt loop run took 385.5 s
+of CPU with its trim search in a `signoff sim` run of that earlier tree (327.0 s before the kit buffers,
+2026-12-21). `make test` took 144.5 CPU minutes (26.8 wall minutes) on 8 cores in the CI run, against 117.9 and 21.6
+for commit 8ac10f2, whose wake bench ran one macro transient a corner instead of two and which had no supply
+configuration.
 
 The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's
 SNDR row is judged on the real-number model (`model/dabif_model.sv`), whose block parameters the `model` bench

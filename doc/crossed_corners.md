@@ -18,10 +18,11 @@ a time. The locked corners are not changed by it.
 All figures below are on the schematic. They come from runs of `tclsh benches/crossed.tcl` (the script behind
 `make crossed`, whose bench list now holds the detector bench) on the tree of the rebuilt bias on 2026-12-21: one of
 every bench, then one of the bias, start-up, detector and wake benches after a capacitor on the detector's node was
-removed, and one of the detector bench after its ready output was loaded with a flip-flop pin (`doc/failures.md`).
-The notch and block tables come from the first run, because that capacitor carries no DC current, and the OTA and
-loaded-CMFB benches gave the same figures without it at the locked corners. Every row that these benches print was met at every
-crossing, and none of the blocks stopped working.
+removed, in which the detector bench stopped at ff_wcs_cold, and one of the detector bench after its ready output was
+loaded with a flip-flop pin (`doc/failures.md`). The notch and block tables come from the first run, because that
+capacitor carries no DC current, and the OTA and loaded-CMFB benches gave the same figures without it at the locked
+corners. In the last run of each bench every row that it prints was met at every crossing, and none of the blocks
+stopped working.
 
 ## Resonator notch
 
@@ -69,7 +70,7 @@ The old bias gave as little as 38.6 dB at ss_bcs_hot, where it lost current with
 | ff_wcs_hot | 0.28 us, 13.7% | 37.0 uA | 739.1 mV, 700.7 mV | 0.32% | 9e-9 % |
 
 bias_ready marks the end of the start-up, not a settled bias: the bias is within 2% of its final value 0.3 us to
-0.45 us after en, well before data-valid.
+0.41 us after en (scratch runs of the bias block at the locked corners and ss_bcs_hot), well before data-valid.
 
 The wake bench powers the macro up with en tied high through 1 us and 10 us supply ramps and runs both phases of en at
 full supply, and runs the bias block with the sequencer's shortest delay through 100 us and 1 ms ramps. The table
@@ -77,12 +78,12 @@ gives each ramp's bias error when data-valid rises, and the worst enable-to-vali
 
 | Crossing | 1 us | 10 us | 100 us | 1 ms | Enable to valid |
 |---|---|---|---|---|---|
-| ss_cold_high | 0.0004% | 0.43% | 0.13% | 0.23% | 2.13 us |
-| ff_hot_low | 0.0003% | 0.19% | 0.13% | 0.18% | 2.25 us |
+| ss_cold_high | 0.0004% | 0.43% | 0.14% | 0.23% | 2.13 us |
+| ff_hot_low | 0.0003% | 0.19% | 0.13% | 0.18% | 2.13 us |
 | ss_bcs_cold | 0.0003% | 0.0003% | 0.08% | 0.15% | 2.25 us |
-| ss_bcs_hot | 0.0002% | 0.0002% | 0.03% | 0.07% | 2.38 us |
+| ss_bcs_hot | 0.0002% | 0.0002% | 0.03% | 0.07% | 2.25 us |
 | ff_wcs_cold | 0.0004% | 0.37% | 0.11% | 0.18% | 2.13 us |
-| ff_wcs_hot | 0.0004% | 0.22% | 0.18% | 0.24% | 2.25 us |
+| ff_wcs_hot | 0.0004% | 0.22% | 0.18% | 0.24% | 2.13 us |
 
 The crossing that the old bias left open with en tied high, ss_cold_high (4.52% on a 10 us ramp), now gives 0.43%.
 

@@ -2,7 +2,7 @@
 
 DABIF is a second-order continuous-time bandpass sigma-delta modulator macro for IHP SG13G2. You feed it a
 differential low IF at 1 MHz and an 8 MHz clock, and it gives you a one-bit stream at 8 MS/s whose SNDR over the
-100 kHz channel from 0.95 MHz to 1.05 MHz is its main figure. It wakes from power-down in about 2 us and draws under
+100 kHz channel from 0.95 MHz to 1.05 MHz is its main figure. It wakes from power-down in about 2.2 us and draws under
 2 uA when it is off, so it suits a duty-cycled receiver that sleeps most of the time.
 
 ## Block diagram
@@ -99,7 +99,7 @@ flip-flop but the enable synchronizer, the DAC drivers float and the bias is swi
 You can tie en high and let the supply ramp, or raise en at any time after the supply is up. The bias holds its
 current within 0.3% from 0.85 V up to 1.32 V, and the supply detector keeps bias_ready low until the supply has
 passed its threshold, which follows the supply that the bias needs: 0.81 V to 0.86 V at the locked corners and
-0.73 V to 0.96 V at the crossings of `doc/crossed_corners.md`, with a mismatch sigma of about 8 mV. The wake-up time
+0.72 V to 0.96 V at the crossings of `doc/crossed_corners.md`, with a mismatch sigma of about 8 mV. The wake-up time
 and the bias error at valid are sign-off rows (`wake_time`, `wake_bias`), each the worst of six cases at every
 corner: supply ramps of 1 us, 10 us, 100 us and 1 ms with en tied high, and en rising just after and just before a
 clock edge at full supply. The two slow ramps run on the bias block with the sequencer's shortest delay after
@@ -107,18 +107,23 @@ bias_ready, where the whole macro would take too long to simulate. In the CI run
 
 | Case | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 1 us ramp, bias error at valid | RAMP1_TT | RAMP1_SC | RAMP1_FH |
-| 10 us ramp | RAMP10_TT | RAMP10_SC | RAMP10_FH |
-| 100 us ramp | RAMP100_TT | RAMP100_SC | RAMP100_FH |
-| 1 ms ramp | RAMP1M_TT | RAMP1M_SC | RAMP1M_FH |
-| Supply when valid rises on the 1 ms ramp | VRAMP1M_TT | VRAMP1M_SC | VRAMP1M_FH |
-| en to valid, worse phase of the clock | PHASE_TT | PHASE_SC | PHASE_FH |
+| 1 us ramp, bias error at valid | 0.0004% | 0.0003% | 0.0004% |
+| 10 us ramp | 0.28% | 0.0004% | 0.16% |
+| 100 us ramp | 0.10% | 0.08% | 0.22% |
+| 1 ms ramp | 0.16% | 0.16% | 0.28% |
+| Supply when valid rises on the 1 ms ramp | 0.83 V | 0.86 V | 0.81 V |
+| en to valid, worse phase of the clock | 2.13 us | 2.25 us | 2.13 us |
 
 Ramps faster than 1 us or slower than 1 ms were not run. The detector has 25 mV to 41 mV of hysteresis, so a supply
 droop that stays above the release keeps valid high. A droop below it drops bias_ready, and with it valid, resets
 both integrators, and the macro wakes again as after a ramp. The detector draws nothing with en low.
 
 ![Wake-up at tt](wake.png)
+
+The plot is the two phases of en at tt from the wake bench of the CI run. The bias current into one OTA overshoots
+to about 200 uA for about 0.1 us as its start-up kick lets go, while both integrators are still held in reset, and
+comes within 2% of its final 10.1 uA 0.30 us to 0.41 us after en (the bias block alone at tt, slow_cold, fast_hot and
+ss, 85 C, 1.08 V with rppd at bcs, in scratch runs of the bias bench's circuit on the committed bias, 2026-12-21).
 
 ## Trim
 

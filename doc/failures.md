@@ -203,7 +203,8 @@ tree now.
   4.52% low, against 2%. One process and temperature would need a threshold above about 1.0 V with a 1.32 V supply
   (valid at 1.27 V or more) and below about 1.03 V with a 1.08 V supply, so no fixed threshold serves both. A bias
   that depends less on the supply (a cascoded core) or a delay that acts on a supply ramp alone would cure it. It
-  stands in ``signoff/pending`` as ``wake_ramp_crossing``.
+  stood in ``signoff/pending`` as ``wake_ramp_crossing`` until the cascoded bias of the fifth round, with which the
+  same ramp gives 0.43% there (`make crossed`).
 
 - **Operating point of the model's limit deck failed after the summer was resized.** With the direct-path bar at
   270 kOhm the resonator copy of `benches/model_limits.sp` stopped with "Transient op failed, timestep too small" at
@@ -324,14 +325,17 @@ bcs, on 2026-12-21.
   supply, where the hysteresis loop snaps. A 54 fF capacitor on the detector's node ran it through. Later one ff,
   85 C sample stopped at the same event, where the timer and ready also snap within 30 ns at 0.75 V, and the detector
   bench now runs at reltol 1e-5, which gave the same threshold within 0.01 mV as a run with 20 fF on en. The
-  capacitor was then removed again (below), and all sixty samples run through at reltol 1e-5 without it.
+  capacitor was then removed again (below), and all sixty samples run through at reltol 1e-5 without it. In
+  `make crossed` the bench then stopped at the same event at ff, -40 C, 1.08 V with rppd at wcs, where ready drove
+  only its wire load. It now loads ready with a flip-flop pin, as the other bias benches do, and runs through at
+  every crossing with the same threshold as a run at reltol 1e-6 (723.67 mV).
 - **bias_ready took 0.68 us at tt and 1.03 us at slow_cold.** The new timer's copy of the bias was a quarter of the
   old, and the detector's long diodes take 0.15 us to 0.3 us to read the supply at enable. The timer now charges
   0.1 pF from a 4 um finger, and the detector's diodes are 1.4 um by 17 um. bias_ready rises 0.28 us after en at tt
   and 0.21 us to 0.45 us at the six crossings (`make crossed`).
 - **The bias overshot ten times and settled in 0.6 us.** The kick pulls pgate to a quarter of the supply, the pcas sink
   follows and pulls the PMOS cascode gate to ground, and pcas then recovered through 180 kOhm into 0.9 pF. Cascodes of
-  0.5 um length halve that load, and the kick no longer pulls pcas itself. The bias is within 2% 0.3 us to 0.45 us
+  0.5 um length halve that load, and the kick no longer pulls pcas itself. The bias is within 2% 0.30 us to 0.41 us
   after en.
 - **The detector's and the timer's edges moved the bias 1.4%.** pgate and pcas move the outputs about 2% per
   millivolt, and the drains of the timer's and the detector's copies swing by the supply, so their edges coupled a
@@ -363,3 +367,8 @@ bcs, on 2026-12-21.
   point from a transient (ngspice's optran) left the open integrators of that deck off their balance, so neither is
   used. The capacitor is gone. Without it the nominal decks of the three corners converge to the same points as with
   it, the planted decks converge at all three, and the detector bench's reltol 1e-5 keeps its samples running.
+- **Open: the bias overshoots twentyfold at enable.** The kick pulls pgate to about a quarter of the supply, and the
+  output leg reaches about 200 uA for about 0.1 us before it settles to 10.1 uA (wake bench at tt in the CI run of
+  commit 82c7302). The integrators are in reset then, and no row judges it. Weaker kicks (0.5 um by 2 um and by 8 um
+  instead of 1 um by 0.13 um) did not shorten the settling and were not kept; a kick that limits its own current
+  was not tried.
