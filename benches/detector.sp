@@ -56,8 +56,10 @@ meas tran down_at when low_less_half=0 rise=1 td=$&top_from
 let up_ok = (up_at gt 5u) and (up_at lt $&ramp)
 let down_ok = (down_at gt top_from) and (down_at lt 2 * $&ramp + $&hold)
 if up_ok and down_ok
-  let threshold_mv = up_at / $&ramp * $&top * 1000
-  let release_mv = (2 * $&ramp + $&hold - down_at) / $&ramp * $&top * 1000
+  meas tran threshold_v find v(vdd) at=$&up_at
+  meas tran release_v find v(vdd) at=$&down_at
+  let threshold_mv = threshold_v * 1000
+  let release_mv = release_v * 1000
   let hysteresis_mv = threshold_mv - release_mv
 else
   echo "detector: the threshold or the release was not found"
@@ -66,10 +68,14 @@ end
 * Bias flatness: the largest departure of the output current on the rising
 * ramp, from the release up to 1.32 V, from its value at the corner's supply
 let ib = i(vib1)
-let corner_at = $&corner_vdd / $&top * $&ramp
 let ib_corner = 0
+let corner_at = 1
+let from_at = 1
+meas tran corner_at when v(vdd)=$&corner_vdd rise=1
+if up_ok and down_ok
+  meas tran from_at when v(vdd)=$&release_v rise=1
+end
 meas tran ib_corner find ib at=$&corner_at
-let from_at = release_mv / 1000 / $&top * $&ramp
 if up_ok and down_ok and (abs(ib_corner) gt 1e-7)
   let departure = abs(ib / ib_corner - 1) * 100
   meas tran bias_flat_pct max departure from=$&from_at to=$&ramp
