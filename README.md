@@ -96,8 +96,8 @@ repeated on gear at the same reltol, then also with vntol at 10 uV, and the benc
 agreement run) went through on trapezoidal integration with no stop, where with the bias before this one slow_cold
 had stopped twice and run through on gear with vntol at 10 uV (CI run of commit 8ac10f2). A tt loop run took 385.5 s
 of CPU with its trim search in a `signoff sim` run of that earlier tree (327.0 s before the kit buffers,
-2026-12-21). `make test` took 144.5 CPU minutes (26.8 wall minutes) on 8 cores in the CI run, against 117.9 and 21.6
-for commit 8ac10f2, whose wake bench ran one macro transient a corner instead of two and which had no supply
+2026-12-21). `make test` took 139.0 CPU minutes (25.6 wall minutes) on 8 cores in the CI run (144.5 and 26.8 for
+commit 82c7302 on the same circuits), against 117.9 and 21.6 for commit 8ac10f2, whose wake bench ran one macro transient a corner instead of two and which had no supply
 configuration.
 
 The SNDR over a 256-cycle record rests on three in-band bins and is printed for reference only. The specification's

@@ -8,7 +8,7 @@ extracted from a layout. The sign-off's notes name those blocks.
 
 ## dabif_core
 
-Run of commit 82c7302, report of 2026-12-21 22:40 UTC, verdict PASS.
+Run of commit e2afe66, report of 2026-12-21 23:14 UTC, verdict PASS.
 
 | Row | Limit | Figure | Where | Source | Status | Each corner or sample |
 |---|---|---|---|---|---|---|
@@ -22,19 +22,19 @@ Run of commit 82c7302, report of 2026-12-21 22:40 UTC, verdict PASS.
 
 ## dabif_supply
 
-Run of commit 82c7302, report of 2026-12-21 22:41 UTC, verdict PASS.
+Run of commit e2afe66, report of 2026-12-21 23:15 UTC, verdict PASS.
 
 | Row | Limit | Figure | Where | Source | Status | Each corner or sample |
 |---|---|---|---|---|---|---|
-| Mean rising threshold of the supply detector over 30 mismatch samples, en tied high (`supply_threshold_mean`) | 1020 mV or less | 952.29 mV | ss_hot_low, mean of 30 samples | schematic | met on the schematic | ss_hot_low, mean of 30 samples 952.290394, ff_hot_low, mean of 30 samples 802.744954 |
-| Mismatch sigma of the supply detector's rising threshold over 30 samples (`supply_threshold_sigma`) | 15 mV or less | 8.1743 mV | ff_hot_low, sigma of 30 samples | schematic | met on the schematic | ss_hot_low, sigma of 30 samples 8.148130203418829, ff_hot_low, sigma of 30 samples 8.174297284050283 |
+| Mean rising threshold of the supply detector over 30 mismatch samples, en tied high (`supply_threshold_mean`) | 1020 mV or less | 952.29 mV | ss_hot_low, mean of 30 samples | schematic | met on the schematic | ss_hot_low, mean of 30 samples 952.29024, ff_hot_low, mean of 30 samples 802.7448 |
+| Mismatch sigma of the supply detector's rising threshold over 30 samples (`supply_threshold_sigma`) | 15 mV or less | 8.1741 mV | ff_hot_low, sigma of 30 samples | schematic | met on the schematic | ss_hot_low, sigma of 30 samples 8.148153127300136, ff_hot_low, sigma of 30 samples 8.174070116048007 |
 | Bias departure from its value at 1.08 V, from the detector's release up to 1.32 V, in every mismatch sample (`supply_bias_flat_sampled`) | 2.0 % or less | 0.35208 % | ff_hot_low sample 7 | schematic | met on the schematic | ss_hot_low sample 1 0.1035574, ss_hot_low sample 2 0.1218786, ss_hot_low sample 3 0.1287767, ss_hot_low sample 4 0.1517093, ss_hot_low sample 5 0.1120932, ss_hot_low sample 6 0.1181233, ss_hot_low sample 7 0.1761731, ss_hot_low sample 8 0.07630658, ss_hot_low sample 9 0.1214781, ss_hot_low sample 10 0.1662741, ss_hot_low sample 11 0.1370428, ss_hot_low sample 12 0.08663435, ss_hot_low sample 13 0.1320556, ss_hot_low sample 14 0.1488743, ss_hot_low sample 15 0.1199204, ss_hot_low sample 16 0.08984834, ss_hot_low sample 17 0.1696491, ss_hot_low sample 18 0.120082, ss_hot_low sample 19 0.1298101, ss_hot_low sample 20 0.1315687, ss_hot_low sample 21 0.1339907, ss_hot_low sample 22 0.1146634, ss_hot_low sample 23 0.1001408, ss_hot_low sample 24 0.07968183, ss_hot_low sample 25 0.1219799, ss_hot_low sample 26 0.08063578, ss_hot_low sample 27 0.1544706, ss_hot_low sample 28 0.1107932, ss_hot_low sample 29 0.1024949, ss_hot_low sample 30 0.1311508, ff_hot_low sample 1 0.2322007, ff_hot_low sample 2 0.2442256, ff_hot_low sample 3 0.2706573, ff_hot_low sample 4 0.29394, ff_hot_low sample 5 0.2489723, ff_hot_low sample 6 0.2435871, ff_hot_low sample 7 0.352078, ff_hot_low sample 8 0.1791089, ff_hot_low sample 9 0.2619964, ff_hot_low sample 10 0.3175805, ff_hot_low sample 11 0.2929816, ff_hot_low sample 12 0.2123671, ff_hot_low sample 13 0.2886482, ff_hot_low sample 14 0.311631, ff_hot_low sample 15 0.2670026, ff_hot_low sample 16 0.2178462, ff_hot_low sample 17 0.3463093, ff_hot_low sample 18 0.2557045, ff_hot_low sample 19 0.2789967, ff_hot_low sample 20 0.2913776, ff_hot_low sample 21 0.2823376, ff_hot_low sample 22 0.2650735, ff_hot_low sample 23 0.2323034, ff_hot_low sample 24 0.2069239, ff_hot_low sample 25 0.292134, ff_hot_low sample 26 0.2052999, ff_hot_low sample 27 0.3113388, ff_hot_low sample 28 0.2763338, ff_hot_low sample 29 0.2468473, ff_hot_low sample 30 0.3001661 |
 
 No planted fault is listed in this configuration.
 
 ## dabif
 
-Run of commit 82c7302, report of 2026-12-21 23:03 UTC, verdict OPEN.
+Run of commit e2afe66, report of 2026-12-21 23:37 UTC, verdict OPEN.
 
 | Row | Limit | Figure | Where | Source | Status | Each corner or sample |
 |---|---|---|---|---|---|---|
@@ -66,13 +66,13 @@ Run of commit 82c7302, report of 2026-12-21 23:03 UTC, verdict OPEN.
 | Model peak in-band SNDR with the notch moved half a trim step in the direction of its drift from 27 C, for a part between two codes (`model_sndr_between_codes`) | 42 dB or more | 41.41 dB | fast_hot | model | missed on the schematic | tt 43.15, slow_cold 41.96, fast_hot 41.41 |
 | Comparator clock to output less the largest hold of the retiming flip-flop (sg13g2_dfrbp_1, D against the rising CLK) in the kit's Liberty of that process (`retime_margin`) | 0.1 ns or more | 0.8398 ns | fast_hot | schematic | met on the schematic | fast_hot 0.8398 |
 | Largest departure of the bias output current from its value at the corner's supply, from the detector's release up to 1.32 V, en tied high (`supply_bias_flat`) | 2.0 % or less | 0.34936 % | fast_hot | schematic | met on the schematic | tt 0.189661, slow_cold 0.1673745, fast_hot 0.3493556 |
-| Supply detector hysteresis, so that a droop of the supply under about 20 mV does not drop ready and reset the loop (`supply_hysteresis`) | 20 mV or more | 24.621 mV | slow_cold | schematic | met on the schematic | tt 32.96634, slow_cold 24.62064, fast_hot 41.16288 |
+| Supply detector hysteresis, so that a droop of the supply under about 20 mV does not drop ready and reset the loop (`supply_hysteresis`) | 20 mV or more | 24.625 mV | slow_cold | schematic | met on the schematic | tt 32.967, slow_cold 24.6246, fast_hot 41.1642 |
 | Summer node time constant, 38 ns within 20% (`summer_tau`) | 30.4 ns or more, 45.6 ns or less | 44.231 ns | slow_cold | schematic | met on the schematic | tt 38.33178, slow_cold 44.23056, fast_hot 32.80561 |
 | Replayed decisions that differ from the transistor bit where the transistor summer exceeds 5 mV, of about 220 such edges in 256 cycles (`agreement_decisions`) | 22 edges or less | 5 edges | tt | model and extracted | met on the schematic | tt 5.0 |
 
 | Planted fault | Status | Result |
 |---|---|---|
-| sequencer_count_reset | pass | caught by spec:logic_reset: 2 outputs (at most 0) at tt |
 | sequencer_valid_count | pass | caught by spec:logic_bench: 62 failures (at most 0) at tt |
+| sequencer_count_reset | pass | caught by spec:logic_reset: 2 outputs (at most 0) at tt |
 | startup_kick_gate | pass | caught by spec:bias_startup: 952.451 % (at most 2) at slow_cold |
 | summer_x2_uncrossed | pass | caught by spec:model_sndr: -122.7 dB (at least 42) at fast_hot |
