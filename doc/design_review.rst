@@ -220,8 +220,8 @@ at crossed corners and over longer records (L1 to L6).
      - The OTA's share of the drift at hot and low supply was cut. Its input pair had gone into triode there, and the
        input cascodes now take their gate from a tap 0.19 V below vdd. The bank was re-stepped to 3.14% with the
        range centred so that no corner or crossing picks code 0 or 15.
-     - ``notch`` bench at every corner and crossing. The drift is now -1.35% to +1.24%, so the bound for any process
-       between the corners is 1.56% + 1.35% = 2.91%, still listed as ``notch_trim_range`` in ``signoff/pending``.
+     - ``notch`` bench at every corner and crossing. The bound for any process between the corners is half a step
+       plus the drift, listed as ``notch_trim_range`` in ``signoff/pending``.
    * - L4
      - The OTA's phase margin was 59.1 degrees at fast_hot with no fold-node wire load.
      - Moderate
@@ -424,3 +424,9 @@ a 93-cycle tt loop and profiled a 73-cycle loop deck.
        twelve loop transients (three corners, eight samples and the agreement run) printed one start and no stop, so
        none was repeated on gear. With the old bias, the CI run of 8ac10f2 had repeated slow_cold twice.
      - The loop and agreement benches print each transient they start and each stop, in CI's output.
+   * - DR47
+     - The datasheet's power-down and bit figures named no clock edges, its valid delay was the co-simulation's, and
+       its notch bound predated the rebuilt bias.
+     - Moderate
+     - Edges stated, valid delay withdrawn, present notch figures.
+     - Read in the datasheet.

@@ -74,8 +74,7 @@ on a clean clone whose commit and date `doc/results.md` names.
 | bias_ready after en at full supply | 0.5 us | 0.247 us | tt | schematic, `bias` in `make blocks` of the CI run |
 | Comparator decision at 1 mV | 10 ns or less | 7.24 ns | slow_cold | schematic, `comparator` in `make blocks` of the CI run |
 | Comparator offset, 3 sigma of 8 samples | 5 mV or less | 4.0 mV | tt | schematic, `comparator_offset` in `make blocks` of the CI run |
-| Clock to output of bit, 10 fF load | | 0.934 ns at most, 0.416 ns at least | slow_cold (rising), fast_hot (falling) | schematic, `clocking` in `make blocks` of the CI run |
-| Clock to output of valid in co-simulation, 10 fF load | | 2.41 ns, 2.61 ns, 2.32 ns | tt, slow_cold, fast_hot | extracted, `wake` in the CI run |
+| Clock to output of bit, 200 ps clock edges through 100 Ohm, 10 fF load | | 0.934 ns at most, 0.416 ns at least | slow_cold (rising), fast_hot (falling) | schematic, `clocking` in `make blocks` of the CI run |
 | Capacitor-bank branch time constant | under 1 ns | 0.78 ns | slow_cold | extracted, `capbank` in `make blocks` of the CI run |
 | Reset switch time constant, full bank | under 100 ns | 8.0 ns | slow_cold | extracted, `capbank` in `make blocks` of the CI run |
 | Notch trim code at 27 C | not at either end | 7, 1, 14 | tt, slow_cold, fast_hot | extracted, `notch` in the CI run |

@@ -3,7 +3,7 @@
 DABIF is a second-order continuous-time bandpass sigma-delta modulator macro for IHP SG13G2. You feed it a
 differential low IF at 1 MHz and an 8 MHz clock, and it gives you a one-bit stream at 8 MS/s whose SNDR over the
 100 kHz channel from 0.95 MHz to 1.05 MHz is its main figure. It wakes from power-down in about 2.2 us and draws under
-2 uA when it is off, so it suits a duty-cycled receiver that sleeps most of the time.
+2 uA when it is off with a clock of 100 ps edges, so it suits a duty-cycled receiver that sleeps most of the time.
 
 ## Block diagram
 
@@ -63,15 +63,12 @@ after the decision it carries, shortly after the next rising edge. Sample bit on
 rising edge with a hold requirement under the shortest clock to output below. valid is launched from the same gated
 clock, so it changes after a rising edge too.
 
-| Output | Clock to output, rising clk at the pin to the output at mid-rail, 10 fF load | Source |
+| Output | Clock to output, rising clk at the pin (200 ps edges through 100 Ohm) to the output at mid-rail, 10 fF load | Source |
 |---|---|---|
 | bit | 0.416 ns (fast_hot, falling) to 0.934 ns (slow_cold, rising) | schematic, `clocking` bench in `make blocks` of the CI run that `doc/results.md` names |
-| valid | 2.32 ns (fast_hot), 2.41 ns (tt), 2.61 ns (slow_cold), rising | extracted, `wake` bench of the same run |
+| valid | changes after the rising edge. Not timed on transistors, so sample it on the falling edge of clk or through your own synchronizer | |
 
-The bit figure is the kit flip-flop and output stage as transistors. The valid figure comes from the co-simulation,
-in which the gate netlist's flip-flop has no delay of its own and the input bridge, d_cosim and the kit buffer that
-drives valid stand in for it, so it is no bound on the real delay. Treat valid as a slow status signal: sample it on
-the falling edge of clk, or through your own synchronizer.
+Slower clock edges delay bit. The bit figure is the kit flip-flop and output stage as transistors.
 
 Drive inp and inn from a source of about 1 kOhm a leg, with the common mode at VDD/2. Full scale is VDD/2
 differential peak, because the DAC swings between the rails, so your input level in dBFS is counted against the
@@ -85,7 +82,7 @@ supply is up. The macro holds valid low until its loop has settled, so you can g
 | Mode | en | Supply current | Outputs |
 |---|---|---|---|
 | Active | high | 0.551 mA at tt (0.661 mW, `power` bench) | bit toggles, valid high after wake-up |
-| Power-down | low | under 2 uA at fast_hot with clk running (`powerdown` bench) | bit low, valid low, DAC drivers floating |
+| Power-down | low | under 2 uA at fast_hot with clk running on 100 ps edges (`powerdown` bench). Slower clock edges draw more in the clock input buffer, and with 1 ns edges the current exceeds 2 uA. | bit low, valid low, DAC drivers floating |
 
 Both currents are sign-off rows, and `doc/results.md` gives their figures for the run it names. The active current
 (0.5506 mA) is that of the same run, read from the `power` bench's log.
@@ -134,10 +131,11 @@ ratio (3.14% steps) into both integration capacitors. Trim once at 27 C and hold
    fs/8. The notch falls as the code rises, so a bisection over the 16 codes takes four steps.
 2. Store the code and apply it at every power-up. It needs no update with temperature or supply.
 
-After trim the notch is within 1.6% of fs/8 at 27 C. rppd's temperature coefficient then moves it by up to -1.35%
-at 85 C and +1.24% at -40 C (schematic runs at the crossed corners, `doc/crossed_corners.md`). The held notch at the
-locked corners is the sign-off row `notch`. A part that falls exactly between two codes can reach 2.91% at ff, 85 C
-and 1.08 V by analysis, which is open in `signoff/pending`.
+After trim the notch is within 1.6% of fs/8 at 27 C. Temperature and supply then move it by -2.01% at ss, 85 C
+and 1.08 V with rppd at bcs, and by +1.13% at ss, -40 C and 1.32 V (schematic runs at the crossed corners,
+`doc/crossed_corners.md`). The held notch at the locked corners is the sign-off row `notch`. A part that falls
+exactly between two codes can reach 3.57% at ss, 85 C and 1.08 V by analysis, which exceeds the 3% limit and is open
+in `signoff/pending`.
 
 ![Notch against the trim code at tt](notch_code.png)
 
